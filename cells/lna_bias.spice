@@ -1,0 +1,80 @@
+* ---------------------------------------------------------------------------
+* lna_bias.spice   constant-gm bias and stage replicas
+* ---------------------------------------------------------------------------
+
+.subckt lna_bias VDD VSS PD VB1 VB2 VB3 VB4
+
+* power-down inverter
+XMI1  PDB PD  VDD VDD  sg13_lv_pmos w=1u   l=0.13u ng=1
+XMI2  PDB PD  VSS VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* constant-gm core, 15.6 uA per branch
+* K = 4 with RB of 6.2 kohm puts gm of MN1 near 1/RB. L of 0.5 um keeps
+* the loop out of short-channel effects while staying close to the stages.
+XMN1  NG  NG  VSS VSS  sg13_lv_nmos w=2u   l=0.5u  ng=1
+XMN2  PG  NG  SB  VSS  sg13_lv_nmos w=2u   l=0.5u  ng=1 m=4
+XRB   SB  VSS VSS      rppd         w=1u   l=23.9u b=0
+XMP1  PG  PG  VDD VDD  sg13_lv_pmos w=8u   l=0.5u  ng=1
+XMP2  NG  PG  VDD VDD  sg13_lv_pmos w=8u   l=0.5u  ng=1
+
+* start-up
+* XMS3 senses NG and holds SU low once the loop runs, so XMS1 is off and
+* only the 1.7 uA of the long pull-up XMS2 remains.
+XMS1  PG  SU  VSS VSS  sg13_lv_nmos w=1u   l=0.5u  ng=1
+XMS2  SU  PD  VDD VDD  sg13_lv_pmos w=0.5u l=10u   ng=1
+XMS3  SU  NG  VSS VSS  sg13_lv_nmos w=2u   l=0.5u  ng=1
+XMS4  SU  PD  VSS VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* power-down clamps on the loop
+XMD1  PG  PDB VDD VDD  sg13_lv_pmos w=1u   l=0.13u ng=1
+XMD2  NG  PD  VSS VSS  sg13_lv_nmos w=1u   l=0.13u ng=1
+XMD7  PL  PDB VDD VDD  sg13_lv_pmos w=1u   l=0.13u ng=1
+
+* VB1 replica, 1/64 of M1
+* Width trimmed above 1 um to cancel the narrow-width shift against the
+* 2 um fingers of M1. XRS1 is 64 x 8.4 ohm for the DC drop across Ls.
+XMP3  R1  PG  VDD VDD  sg13_lv_pmos w=8u   l=0.5u  ng=1 m=4
+XMR1  R1  R1  S1  VSS  sg13_lv_nmos w=1.11u l=0.13u ng=1
+XRS1  S1  VSS VSS      rppd         w=1u   l=1.8u  b=0
+
+* VB2 replica, 1/40 of M2
+* Cascoded by a copy of M3 on the VB3 stack, so the replica sees the VDS
+* of M2 and no DIBL error.
+XMP4  R2  PG  VDD VDD  sg13_lv_pmos w=8u   l=0.5u  ng=1 m=4
+XMC2  R2  R3  Y2  VSS  sg13_lv_nmos w=2.24u l=0.13u ng=1
+XMR2  Y2  R2  VSS VSS  sg13_lv_nmos w=1.12u l=0.13u ng=1
+
+* VB3 stack, 1/40 of M3 on 6.5 kohm
+* The drop on XRX3 follows the loop current, so the VDS of M2 follows its
+* VDSAT. The stack asks for more than the supply at tt and ss_hot_low, so
+* XMP5 is in triode there and VB3 sits 60 to 90 mV below VDD. The current
+* that XMP5 then delivers is within 15 percent of the replica's share.
+XMN3  PL  NG  VSS VSS  sg13_lv_nmos w=2u   l=0.5u  ng=1
+XMP7  PL  PL  VDD VDD  sg13_lv_pmos w=8u   l=0.5u  ng=1 m=8
+XMP5  R3  PL  VDD VDD  sg13_lv_pmos w=8u   l=0.5u  ng=1 m=32
+XMR3  R3  R3  X3  VSS  sg13_lv_nmos w=2u   l=0.13u ng=1
+XRX3  X3  VSS VSS      rppd         w=1u   l=25u   b=0
+
+* VB4 replica, 1/48 of M5
+XMP6  R4  PG  VDD VDD  sg13_lv_pmos w=8u   l=0.5u  ng=1 m=4
+XMR4  R4  R4  VSS VSS  sg13_lv_nmos w=2u   l=0.3u  ng=1
+
+* line filters, corners of 1.6 to 2 MHz
+* The stage decoupling is part of each filter. The time constants stay
+* near 100 ns so that the supply current settles within 1 us of release.
+XRF1  R1  VB1 VSS      rppd         w=0.5u l=11u   b=0
+XRF2  R2  VB2 VSS      rppd         w=0.5u l=38u   b=0
+XRF3  R3  VB3 VSS      rppd         w=0.5u l=38u   b=0
+XRF4  R4  VB4 VSS      rppd         w=0.5u l=48u   b=0
+XCF1  VB1 VSS          cap_cmim     w=32u  l=32u
+XCF2  VB2 VSS          cap_cmim     w=40u  l=40u
+XCF3  VB3 VSS          cap_cmim     w=40u  l=40u
+XCF4  VB4 VSS          cap_cmim     w=40u  l=40u
+
+* power-down clamps on the lines
+XMD3  VB1 PD  VSS VSS  sg13_lv_nmos w=1u   l=0.13u ng=1
+XMD4  VB2 PD  VSS VSS  sg13_lv_nmos w=1u   l=0.13u ng=1
+XMD5  VB3 PD  VSS VSS  sg13_lv_nmos w=1u   l=0.13u ng=1
+XMD6  VB4 PD  VSS VSS  sg13_lv_nmos w=1u   l=0.13u ng=1
+
+.ends lna_bias

@@ -1,0 +1,53 @@
+* ---------------------------------------------------------------------------
+* lna_follower.spice   source follower into the mixer input
+* ---------------------------------------------------------------------------
+
+.subckt lna_follower VDD VSS IN OUT VB4
+
+* coupling, 0.6 pF
+XCC   IN G4B cap_cmim w=20u l=20u
+
+* gate bias to VDD, 10 kohm
+* The gate sits at VDD, so OUT is one VGS below it and M4's VDS equals its
+* VGS; the sink keeps its headroom at the cold, low-supply corner.
+XRB   VDD G4B VSS    rppd w=0.5u l=19u b=0
+
+* gate stopper, 80 ohm
+* Kills the negative input resistance of a follower driven from an
+* inductive source into a capacitive load.
+XRS   G4B G4 VSS     rppd w=2u l=0.35u b=0
+
+* follower M4, 96 um at 3.0 mA
+* Wide for a low VGS, so RFOUT keeps the sink above 0.3 V at 1.08 V and
+* -40 C with the body effect of the shared substrate.
+XM4a  VDD G4 OUT VSS sg13_lv_nmos w=8u l=0.13u ng=4 rfmode=1
+XM4b  VDD G4 OUT VSS sg13_lv_nmos w=8u l=0.13u ng=4 rfmode=1
+XM4c  VDD G4 OUT VSS sg13_lv_nmos w=8u l=0.13u ng=4 rfmode=1
+XM4d  VDD G4 OUT VSS sg13_lv_nmos w=8u l=0.13u ng=4 rfmode=1
+XM4e  VDD G4 OUT VSS sg13_lv_nmos w=8u l=0.13u ng=4 rfmode=1
+XM4f  VDD G4 OUT VSS sg13_lv_nmos w=8u l=0.13u ng=4 rfmode=1
+XM4g  VDD G4 OUT VSS sg13_lv_nmos w=8u l=0.13u ng=4 rfmode=1
+XM4h  VDD G4 OUT VSS sg13_lv_nmos w=8u l=0.13u ng=4 rfmode=1
+XM4i  VDD G4 OUT VSS sg13_lv_nmos w=8u l=0.13u ng=4 rfmode=1
+XM4j  VDD G4 OUT VSS sg13_lv_nmos w=8u l=0.13u ng=4 rfmode=1
+XM4k  VDD G4 OUT VSS sg13_lv_nmos w=8u l=0.13u ng=4 rfmode=1
+XM4l  VDD G4 OUT VSS sg13_lv_nmos w=8u l=0.13u ng=4 rfmode=1
+
+* current sink M5, 96 um at 3.0 mA
+* Wide for a VDSAT near 0.2 V, below the 0.38 V that RFOUT keeps at the
+* hot, low-supply corner. L of 0.3 um for ro against the 2 kohm load.
+XM5a  OUT VB4 VSS VSS sg13_lv_nmos w=8u l=0.3u ng=4
+XM5b  OUT VB4 VSS VSS sg13_lv_nmos w=8u l=0.3u ng=4
+XM5c  OUT VB4 VSS VSS sg13_lv_nmos w=8u l=0.3u ng=4
+XM5d  OUT VB4 VSS VSS sg13_lv_nmos w=8u l=0.3u ng=4
+XM5e  OUT VB4 VSS VSS sg13_lv_nmos w=8u l=0.3u ng=4
+XM5f  OUT VB4 VSS VSS sg13_lv_nmos w=8u l=0.3u ng=4
+XM5g  OUT VB4 VSS VSS sg13_lv_nmos w=8u l=0.3u ng=4
+XM5h  OUT VB4 VSS VSS sg13_lv_nmos w=8u l=0.3u ng=4
+XM5i  OUT VB4 VSS VSS sg13_lv_nmos w=8u l=0.3u ng=4
+XM5j  OUT VB4 VSS VSS sg13_lv_nmos w=8u l=0.3u ng=4
+XM5k  OUT VB4 VSS VSS sg13_lv_nmos w=8u l=0.3u ng=4
+XM5l  OUT VB4 VSS VSS sg13_lv_nmos w=8u l=0.3u ng=4
+XCB   VB4 VSS        cap_cmim w=30u l=30u
+
+.ends lna_follower

@@ -1,0 +1,387 @@
+# ---------------------------------------------------------------------------
+# post.py   signoff figures from a bench run folder
+# ---------------------------------------------------------------------------
+
+"""Print the figures of one bench as lines 'name = value'.
+
+Usage: python3 -m elvon.post BENCH, with SIGNOFF_DIR naming the run folder
+that holds the raw files. Every figure that cannot be computed, and every
+failed check, is reported on stderr and makes the exit status non-zero.
+"""
+
+import math
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+from elvon import rf, wave
+from elvon.raw import read_raw
+
+# ---------------------------------------------------------------------------
+# Band and bias
+# ---------------------------------------------------------------------------
+
+BAND_LOW            = 3.1e9
+BAND_HIGH           = 5.0e9
+CENTER              = 4.0e9
+DEAD_BIAS_MA        = 2.0
+SOURCE_TOLERANCE_K  = 0.5
+
+# ---------------------------------------------------------------------------
+# Startup schedule (seconds)
+# ---------------------------------------------------------------------------
+
+RAMP_END          = 100e-6
+PD_ASSERT         = 150e-6
+PD_RELEASE        = 200e-6
+RUN_END           = 260e-6
+RAMP_WINDOW       = (140e-6, 150e-6)
+PD_WINDOW         = (190e-6, 200e-6)
+RELEASE_WINDOW    = (250e-6, 260e-6)
+SETTLE_TOLERANCE  = 0.02
+VDD_TOLERANCE     = 0.01
+
+# ---------------------------------------------------------------------------
+# Function tone (seconds, hertz)
+# ---------------------------------------------------------------------------
+
+TONE_FREQUENCY  = 4.0e9
+TONE_STOP       = 20e-9
+TONE_WINDOW     = (TONE_STOP - 10e-9, TONE_STOP)
+
+
+class CheckFailed(Exception):
+    """A check ran and the result voids the run."""
+
+
+# ---------------------------------------------------------------------------
+# Reporting
+# ---------------------------------------------------------------------------
+
+class Report:
+    """Prints figures as they are computed and gathers every failure."""
+
+    def __init__(self, bench, stream=sys.stdout):
+        self.bench = bench
+        self.stream = stream
+        self.values = {}
+        self.failures = []
+
+    def figure(self, name, compute):
+        try:
+            value = float(compute())
+        except Exception as error:
+            self.failures.append((name, _one_line(error)))
+            return None
+        if not math.isfinite(value):
+            self.failures.append((name, f"value is {value}"))
+            return None
+        self.values[name] = value
+        print(f"{name} = {value:.6g}", file=self.stream, flush=True)
+        return value
+
+    def check(self, name, run):
+        try:
+            run()
+        except Exception as error:
+            self.failures.append((name, _one_line(error)))
+
+    def messages(self):
+        """One line per distinct cause, naming every item it voided."""
+        grouped = {}
+        for name, message in self.failures:
+            grouped.setdefault(message, []).append(name)
+        return [
+            f"elvon.post {self.bench}: {', '.join(names)}: {message}"
+            for message, names in grouped.items()
+        ]
+
+
+def _one_line(error):
+    text = " ".join(str(error).split())
+    return text or type(error).__name__
+
+
+class RunFolder:
+    """Reads each raw file of the run once and remembers a failed read."""
+
+    def __init__(self, path):
+        self.path = pathlib.Path(path)
+        self.cache = {}
+
+    def load(self, name, vectors):
+        if name not in self.cache:
+            try:
+                self.cache[name] = read_raw(self.path / name, vectors)
+            except Exception as error:
+                self.cache[name] = error
+        result = self.cache[name]
+        if isinstance(result, Exception):
+            raise result
+        missing = [vector for vector in vectors if vector not in result]
+        if missing:
+            raise rf.MeasureError(f"{name}: vector {', '.join(missing)} missing")
+        return result
+
+
+def _environment(name):
+    value = os.environ.get(name)
+    if value is None or not value.strip():
+        raise rf.MeasureError(f"environment variable {name} is not set")
+    return value.strip()
+
+
+def _environment_float(name):
+    text = _environment(name)
+    try:
+        value = float(text)
+    except ValueError as error:
+        raise rf.MeasureError(f"{name}={text!r} is not a number") from error
+    if not math.isfinite(value):
+        raise rf.MeasureError(f"{name}={text!r} is not finite")
+    return value
+
+
+# ---------------------------------------------------------------------------
+# Operating point
+# ---------------------------------------------------------------------------
+
+def supply_current_ma(folder):
+    data = folder.load("op.raw", ["i(vdd)"])
+    current = np.real(data["i(vdd)"])
+    if current.size != 1:
+        raise rf.MeasureError(f"op.raw holds {current.size} points, not 1")
+    return -1e3 * float(current[0])
+
+
+def _operating_point(report, folder):
+    value = report.figure("op_idd_ma", lambda: supply_current_ma(folder))
+    if value is not None and value < DEAD_BIAS_MA:
+        report.failures.append((
+            "op_idd_ma",
+            f"supply current {value:.4g} mA is below {DEAD_BIAS_MA:g} mA, bias is dead",
+        ))
+
+
+# ---------------------------------------------------------------------------
+# Benches
+# ---------------------------------------------------------------------------
+
+def bench_ac(report, folder):
+    def sweep():
+        data = folder.load("ac.raw", ["frequency", "v(port)", "v(rfout)"])
+        frequency = data["frequency"]
+        gain = rf.db20(rf.voltage_gain(data["v(rfout)"]))
+        reflection = rf.db20(rf.input_reflection(data["v(port)"]))
+        return frequency, gain, reflection
+
+    def gain_extremum(kind):
+        frequency, gain, _ = sweep()
+        return rf.band_extremum(frequency, gain, BAND_LOW, BAND_HIGH, kind)[0]
+
+    def ripple():
+        return gain_extremum("max") - gain_extremum("min")
+
+    def gain_center():
+        frequency, gain, _ = sweep()
+        return rf.interpolate_at(frequency, gain, CENTER)
+
+    def reflection_max():
+        frequency, _, reflection = sweep()
+        return rf.band_extremum(frequency, reflection, BAND_LOW, BAND_HIGH, "max")[0]
+
+    def peak_gain():
+        _, gain, _ = sweep()
+        if not np.all(np.isfinite(gain)):
+            raise rf.MeasureError("gain is not finite over the whole sweep")
+        return np.max(gain)
+
+    def stage_peak(node_in, node_out):
+        data = folder.load("ac.raw", ["frequency", node_in, node_out])
+        frequency = data["frequency"]
+        gain = rf.db20(data[node_out] / data[node_in])
+        return rf.band_extremum(frequency, gain, frequency[0], frequency[-1], "max")[1] / 1e9
+
+    report.figure("gain_min_db", lambda: gain_extremum("min"))
+    report.figure("gain_max_db", lambda: gain_extremum("max"))
+    report.figure("ripple_db", ripple)
+    report.figure("gain_4g_db", gain_center)
+    report.figure("s11_max_db", reflection_max)
+    report.figure("peak_gain_db", peak_gain)
+    report.figure("stage1_peak_ghz", lambda: stage_peak("v(rfin)", "v(xdut.d1)"))
+    report.figure("stage2_peak_ghz", lambda: stage_peak("v(xdut.d1)", "v(xdut.d3)"))
+    _operating_point(report, folder)
+
+
+def bench_noise(report, folder):
+    def noise_figure(kind):
+        data = folder.load("noise.raw", ["frequency", "inoise_spectrum"])
+        figure = rf.noise_figure_db(np.real(data["inoise_spectrum"]))
+        return rf.band_extremum(data["frequency"], figure, BAND_LOW, BAND_HIGH, kind)[0]
+
+    def resistor_ratio():
+        temperature = _environment_float("SIGNOFF_TEMP")
+        noise = folder.load("rnoise.raw", ["frequency", "onoise_spectrum"])
+        ac = folder.load("rac.raw", ["frequency", "v(rn)"])
+        lowest = int(np.argmin(noise["frequency"]))
+        frequency = noise["frequency"][lowest]
+        onoise = abs(float(np.real(noise["onoise_spectrum"][lowest])))
+        resistance = float(rf.interpolate_at(ac["frequency"], np.abs(ac["v(rn)"]), frequency))
+        return rf.resistor_noise_ratio(onoise, resistance, temperature)
+
+    def source_temperature():
+        noise = folder.load("snoise.raw", ["frequency", "onoise_spectrum"])
+        lowest = int(np.argmin(noise["frequency"]))
+        onoise = abs(float(np.real(noise["onoise_spectrum"][lowest])))
+        return onoise ** 2 / (4 * rf.BOLTZMANN * rf.Z0)
+
+    def source_at_t0():
+        kelvin = source_temperature()
+        if abs(kelvin - rf.T0) > SOURCE_TOLERANCE_K:
+            raise rf.MeasureError(
+                f"source resistor makes noise at {kelvin:.2f} K, not {rf.T0:g} K"
+            )
+
+    report.check("nf_max_db", source_at_t0)
+    report.figure("source_noise_k", source_temperature)
+    report.figure("nf_max_db", lambda: noise_figure("max"))
+    report.figure("nf_min_db", lambda: noise_figure("min"))
+    report.figure("resistor_noise_ratio", resistor_ratio)
+    _operating_point(report, folder)
+
+
+def bench_stability(report, folder):
+    def network():
+        names = ["frequency", "s_1_1", "s_1_2", "s_2_1", "s_2_2"]
+        data = folder.load("sp.raw", names)
+        result = rf.two_port(*(data[name] for name in names))
+        rf.check_port_order(result, BAND_LOW, BAND_HIGH)
+        return result
+
+    report.figure("k_min", lambda: rf.stability(network())[0])
+    report.figure("delta_max", lambda: rf.stability(network())[1])
+    _operating_point(report, folder)
+
+
+def bench_startup(report, folder):
+    def trace():
+        data = folder.load("tran.raw", ["time", "i(vdd)", "v(vdd)", "v(pd)"])
+        time = data["time"]
+        current = -np.real(data["i(vdd)"])
+        return time, current, np.real(data["v(vdd)"]), np.real(data["v(pd)"])
+
+    def mean_current(window):
+        time, current, _, _ = trace()
+        return wave.window_mean(time, current, *window)
+
+    def settle():
+        time, current, _, _ = trace()
+        final = wave.window_mean(time, current, *RELEASE_WINDOW)
+        return 1e6 * wave.settle_time(time, current, PD_RELEASE, final, SETTLE_TOLERANCE)
+
+    def power():
+        time, current, supply, _ = trace()
+        return 1e3 * wave.window_mean(time, supply * current, *RELEASE_WINDOW)
+
+    def schedule():
+        time, _, supply, pd = trace()
+        half = 0.5 * wave.window_mean(time, supply, *RELEASE_WINDOW)
+        levels = {
+            "ramp": (RAMP_WINDOW, False),
+            "power-down": (PD_WINDOW, True),
+            "release": (RELEASE_WINDOW, False),
+        }
+        for label, (window, asserted) in levels.items():
+            level = wave.window_mean(time, pd, *window)
+            if (level > half) != asserted:
+                raise CheckFailed(
+                    f"v(pd) averages {level:.3g} V in the {label} window "
+                    f"{window[0] * 1e6:g} to {window[1] * 1e6:g} us, "
+                    "the deck does not follow the startup schedule"
+                )
+
+    def supply_level():
+        expected = _environment_float("SIGNOFF_VDD")
+        time, _, supply, _ = trace()
+        level = wave.window_mean(time, supply, *RELEASE_WINDOW)
+        if abs(level - expected) > VDD_TOLERANCE * abs(expected):
+            raise CheckFailed(
+                f"v(vdd) averages {level:.4g} V after release, SIGNOFF_VDD is {expected:g} V"
+            )
+
+    def alive(name):
+        value = report.values.get(name)
+        if value is not None and value < DEAD_BIAS_MA:
+            report.failures.append((
+                name,
+                f"supply current {value:.4g} mA is below {DEAD_BIAS_MA:g} mA, bias is dead",
+            ))
+
+    report.check("schedule", schedule)
+    report.check("supply", supply_level)
+    report.figure("ramp_idd_ma", lambda: 1e3 * mean_current(RAMP_WINDOW))
+    report.figure("pd_idd_ua", lambda: 1e6 * mean_current(PD_WINDOW))
+    report.figure("release_idd_ma", lambda: 1e3 * mean_current(RELEASE_WINDOW))
+    report.figure("release_settle_us", settle)
+    report.figure("power_mw", power)
+    alive("ramp_idd_ma")
+    alive("release_idd_ma")
+
+
+def bench_function(report, folder):
+    def gain():
+        data = folder.load("fn.raw", ["time", "v(vs)", "v(rfout)"])
+        time = data["time"]
+        source = wave.tone_phasor(time, np.real(data["v(vs)"]), TONE_FREQUENCY, *TONE_WINDOW)
+        output = wave.tone_phasor(time, np.real(data["v(rfout)"]), TONE_FREQUENCY, *TONE_WINDOW)
+        if abs(source) == 0.0:
+            raise rf.MeasureError("no 4 GHz tone found in v(vs)")
+        return float(rf.db20(2.0 * abs(output) / abs(source)))
+
+    report.figure("gain_db", gain)
+    _operating_point(report, folder)
+
+
+BENCHES = {
+    "ac":        bench_ac,
+    "noise":     bench_noise,
+    "stability": bench_stability,
+    "startup":   bench_startup,
+    "function":  bench_function,
+}
+
+
+# ---------------------------------------------------------------------------
+# Command line
+# ---------------------------------------------------------------------------
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(
+            f"usage: python3 -m elvon.post {{{','.join(BENCHES)}}}",
+            file=sys.stderr,
+        )
+        return 2
+    bench = argv[0]
+    report = Report(bench)
+
+    try:
+        folder = RunFolder(_environment("SIGNOFF_DIR"))
+    except rf.MeasureError as error:
+        print(f"elvon.post {bench}: {error}", file=sys.stderr)
+        return 1
+    if not folder.path.is_dir():
+        print(f"elvon.post {bench}: run folder {folder.path} not found", file=sys.stderr)
+        return 1
+
+    BENCHES[bench](report, folder)
+    for line in report.messages():
+        print(line, file=sys.stderr)
+    return 1 if report.failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
