@@ -47,17 +47,58 @@ pending:
 	@echo "== signoff/pending: open items"
 	@cat signoff/pending
 
-test: pytest signoff-all pending
+test: pytest layout signoff-all pending
 
 # ---------------------------------------------------------------------------
 # Datasheet curves
 # ---------------------------------------------------------------------------
 
-# Drawn from schematic runs at tt; the PNGs are committed with this rule.
-figures: venv
+# Drawn from runs at tt on the extracted blocks with elvon_lna's wire
+# estimates; the PNGs are committed with this rule.
+figures: venv layout
 	signoff sim $(MAIN) ac --corner tt --samples 0 --out build/figures/ac
 	signoff sim $(MAIN) noise --corner tt --samples 0 --out build/figures/noise
-	$(BIN)/python3 -m elvon.plots build/figures/ac/spec/ac/tt build/figures/noise/spec/noise/tt doc/figures
+	$(BIN)/python3 -m elvon.plots build/figures/ac/spec/ac/tt build/figures/noise/spec/noise/tt doc/figures "extracted blocks"
+
+# ---------------------------------------------------------------------------
+# Block layouts
+# ---------------------------------------------------------------------------
+
+# Every script in layout/ but the shared kit.py draws the block of its name.
+# GDS is never committed, so test builds it first.
+PDK_ROOT      ?= /opt/pdk
+KLAYOUT_TECH  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+KLAYOUT       := KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r
+DRAWN         := $(filter-out kit,$(basename $(notdir $(wildcard layout/*.py))))
+GDS           := $(DRAWN:%=build/gds/%.gds)
+
+.PHONY: layout layout-figures
+
+layout: $(GDS)
+
+build/gds/%.gds: layout/%.py layout/kit.py
+	$(KLAYOUT) $<
+
+layout-figures: layout
+	@for cell in $(DRAWN); do \
+	    $(KLAYOUT) layout/kit.py -rd gds=build/gds/$$cell.gds \
+	        -rd png=doc/figures/layout_$$cell.png || exit $$?; \
+	done
+
+# ---------------------------------------------------------------------------
+# Corner crossings
+# ---------------------------------------------------------------------------
+
+# Run by hand, outside CI, on the schematic. A missed row is marked in the
+# table; a run that leaves a figure out stops the table.
+CROSSINGS := crossings/elvon_crossings.toml
+CROSSING_BENCHES := block_cg block_cascode block_follower block_bias headroom ac noise linearity
+
+.PHONY: crossings
+
+crossings: venv
+	-signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --schematic --samples 0 -j 6 --out build/crossings
+	$(BIN)/python3 -m elvon.crossings $(CROSSINGS) build/crossings/spec/values.csv doc/crossings.rst
 
 clean:
 	rm -rf build

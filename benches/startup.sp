@@ -21,7 +21,9 @@ XDUT  vdd 0 rfin rfout pd elvon_lna
 XCL   rfout 0   cap_cmim w=10u l=10u
 XRL   rfout 0 0 rppd w=0.5u l=3.6u b=0
 
-.option method=gear reltol=1e-4
+* The power-down edge takes the follower and cascode gates down together,
+* and the default truncation tolerance then stalls at a 1e-20 s step.
+.option method=gear reltol=1e-4 trtol=1
 
 .control
 save v(vdd) v(pd) vdd#branch

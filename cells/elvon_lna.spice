@@ -18,8 +18,8 @@ XL2   VDD LD2        inductor_q10 l=4n
 * blocks
 XCG   VDD VSS RFIN D1 LD1 VB1          lna_cg
 XCAS  VDD VSS D1 D3 LD2 VB2 VB3        lna_cascode
-XFOL  VDD VSS D3 RFOUT VB4             lna_follower
-XBIAS VDD VSS PD VB1 VB2 VB3 VB4       lna_bias
+XFOL  VDD VSS D3 RFOUT VB4 VG4         lna_follower
+XBIAS VDD VSS PD VB1 VB2 VB3 VB4 VG4   lna_bias
 
 * wire estimates between blocks
 * About 0.2 fF/um on the lower metals, for the routes of the planned floor
@@ -35,5 +35,6 @@ XWB1  VB1 VSS        cparasitic c=20f
 XWB2  VB2 VSS        cparasitic c=20f
 XWB3  VB3 VSS        cparasitic c=20f
 XWB4  VB4 VSS        cparasitic c=20f
+XWG4  VG4 VSS        cparasitic c=20f
 
 .ends elvon_lna

@@ -5,9 +5,10 @@
 * A parallel loss of 508 ohm/nH against a series loss of 1.20 ohm/nH holds Q
 * between 10.0 and 10.3 from 3.1 to 5.0 GHz, and keeps the DC resistance low
 * enough that the VB1 replica can copy it. Ideal elements are used here on
-* purpose: the inductors stay outside the drawn core.
-.subckt inductor_q10 A B l=1n
+* purpose: the inductors stay outside the drawn core. The crossing runs set
+* q below 10, which scales both losses by 10/q.
+.subckt inductor_q10 A B l=1n q=10
 Lcore   A    mid  {l}
-Rpar    A    mid  {508 * l / 1n}
-Rser    mid  B    {1.20 * l / 1n}
+Rpar    A    mid  {508 * l / 1n * q / 10}
+Rser    mid  B    {1.20 * l / 1n * 10 / q}
 .ends inductor_q10

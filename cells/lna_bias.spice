@@ -2,7 +2,7 @@
 * lna_bias.spice   constant-gm bias and stage replicas
 * ---------------------------------------------------------------------------
 
-.subckt lna_bias VDD VSS PD VB1 VB2 VB3 VB4
+.subckt lna_bias VDD VSS PD VB1 VB2 VB3 VB4 VG4
 
 * power-down inverter
 XMI1  PDB PD  VDD VDD  sg13_lv_pmos w=1u   l=0.13u ng=1
@@ -28,7 +28,6 @@ XMS4  SU  PD  VSS VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1
 * power-down clamps on the loop
 XMD1  PG  PDB VDD VDD  sg13_lv_pmos w=1u   l=0.13u ng=1
 XMD2  NG  PD  VSS VSS  sg13_lv_nmos w=1u   l=0.13u ng=1
-XMD7  PL  PDB VDD VDD  sg13_lv_pmos w=1u   l=0.13u ng=1
 
 * VB1 replica, 1/64 of M1
 * Width trimmed above 1 um to cancel the narrow-width shift against the
@@ -37,23 +36,25 @@ XMP3  R1  PG  VDD VDD  sg13_lv_pmos w=8u   l=0.5u  ng=1 m=4
 XMR1  R1  R1  S1  VSS  sg13_lv_nmos w=1.11u l=0.13u ng=1
 XRS1  S1  VSS VSS      rppd         w=1u   l=1.8u  b=0
 
-* VB2 replica, 1/40 of M2
-* Cascoded by a copy of M3 on the VB3 stack, so the replica sees the VDS
-* of M2 and no DIBL error.
-XMP4  R2  PG  VDD VDD  sg13_lv_pmos w=8u   l=0.5u  ng=1 m=4
-XMC2  R2  R3  Y2  VSS  sg13_lv_nmos w=2.24u l=0.13u ng=1
-XMR2  Y2  R2  VSS VSS  sg13_lv_nmos w=1.12u l=0.13u ng=1
+* VB2 replica, 31 uA into 1/27 of M2
+* M2 runs near 23 uA/um at tt, where the third-order term of its
+* transconductance expands and offsets part of the cascode's compression.
+* At the 55 uA/um of the first cut both compressed. XMC2 cascodes the
+* replica at the low supply only. Where S3 rises above VGS2 it drops into
+* triode, the replica runs at VDS = VGS, and M2 carries 29 to 31 times the
+* replica current instead of 27.
+XMP4  R2  PG  VDD VDD  sg13_lv_pmos w=8u   l=0.5u  ng=1 m=2
+XMC2  R2  VB3 Y2  VSS  sg13_lv_nmos w=1.79u l=0.13u ng=1
+XMR2  Y2  R2  VSS VSS  sg13_lv_nmos w=1.49u l=0.13u ng=1
 
-* VB3 stack, 1/40 of M3 on 6.5 kohm
-* The drop on XRX3 follows the loop current, so the VDS of M2 follows its
-* VDSAT. The stack asks for more than the supply at tt and ss_hot_low, so
-* XMP5 is in triode there and VB3 sits 60 to 90 mV below VDD. The current
-* that XMP5 then delivers is within 15 percent of the replica's share.
-XMN3  PL  NG  VSS VSS  sg13_lv_nmos w=2u   l=0.5u  ng=1
-XMP7  PL  PL  VDD VDD  sg13_lv_pmos w=8u   l=0.5u  ng=1 m=8
-XMP5  R3  PL  VDD VDD  sg13_lv_pmos w=8u   l=0.5u  ng=1 m=32
-XMR3  R3  R3  X3  VSS  sg13_lv_nmos w=2u   l=0.13u ng=1
-XRX3  X3  VSS VSS      rppd         w=1u   l=25u   b=0
+* cascode and follower gate lines
+* Both follow the power-down inverter, so they sit at VDD in operation
+* and at VSS in power-down. VB3 at VDD gives M2 the most VDS that the
+* supply allows, because a tracking stack runs out of supply at the hot,
+* low-supply corners. VG4 feeds the follower's gate resistor, so
+* power-down turns the follower off.
+XRF5  PDB VG4 VSS      rppd         w=0.5u l=19u   b=0
+XCF5  VG4 VSS          cap_cmim     w=20u  l=20u
 
 * VB4 replica, 1/48 of M5
 XMP6  R4  PG  VDD VDD  sg13_lv_pmos w=8u   l=0.5u  ng=1 m=4
@@ -64,7 +65,7 @@ XMR4  R4  R4  VSS VSS  sg13_lv_nmos w=2u   l=0.3u  ng=1
 * near 100 ns so that the supply current settles within 1 us of release.
 XRF1  R1  VB1 VSS      rppd         w=0.5u l=11u   b=0
 XRF2  R2  VB2 VSS      rppd         w=0.5u l=38u   b=0
-XRF3  R3  VB3 VSS      rppd         w=0.5u l=38u   b=0
+XRF3  PDB VB3 VSS      rppd         w=0.5u l=38u   b=0
 XRF4  R4  VB4 VSS      rppd         w=0.5u l=48u   b=0
 XCF1  VB1 VSS          cap_cmim     w=32u  l=32u
 XCF2  VB2 VSS          cap_cmim     w=40u  l=40u

@@ -14,36 +14,29 @@ XRB   VB2 G2 VSS     rppd w=1u l=2.4u b=0
 XCB1  VB2 VSS        cap_cmim w=30u l=30u
 XCB2  VB2 VSS        cap_cmim w=30u l=30u
 
-* CS device M2, 40 um at 2.5 mA
+* CS device M2, 40 um at 0.93 mA
 XM2a  S3 G2 VSS VSS  sg13_lv_nmos w=8u l=0.13u ng=4 rfmode=1
 XM2b  S3 G2 VSS VSS  sg13_lv_nmos w=8u l=0.13u ng=4 rfmode=1
 XM2c  S3 G2 VSS VSS  sg13_lv_nmos w=8u l=0.13u ng=4 rfmode=1
 XM2d  S3 G2 VSS VSS  sg13_lv_nmos w=8u l=0.13u ng=4 rfmode=1
 XM2e  S3 G2 VSS VSS  sg13_lv_nmos w=8u l=0.13u ng=4 rfmode=1
 
-* cascode M3, 80 um, twice M2
-* The lower VGS lifts S3 where VB3 is held near VDD at the slow, low-supply
-* corners, so M2 stays saturated there.
+* cascode M3, 48 um
+* Wide enough to keep M2 out of triode at the hot corners, narrow enough
+* that its source capacitance passes little of the distortion on S3 to D3.
 XM3a  OUT VB3 S3 VSS sg13_lv_nmos w=8u l=0.13u ng=4 rfmode=1
 XM3b  OUT VB3 S3 VSS sg13_lv_nmos w=8u l=0.13u ng=4 rfmode=1
 XM3c  OUT VB3 S3 VSS sg13_lv_nmos w=8u l=0.13u ng=4 rfmode=1
 XM3d  OUT VB3 S3 VSS sg13_lv_nmos w=8u l=0.13u ng=4 rfmode=1
 XM3e  OUT VB3 S3 VSS sg13_lv_nmos w=8u l=0.13u ng=4 rfmode=1
 XM3f  OUT VB3 S3 VSS sg13_lv_nmos w=8u l=0.13u ng=4 rfmode=1
-XM3g  OUT VB3 S3 VSS sg13_lv_nmos w=8u l=0.13u ng=4 rfmode=1
-XM3h  OUT VB3 S3 VSS sg13_lv_nmos w=8u l=0.13u ng=4 rfmode=1
-XM3i  OUT VB3 S3 VSS sg13_lv_nmos w=8u l=0.13u ng=4 rfmode=1
-XM3j  OUT VB3 S3 VSS sg13_lv_nmos w=8u l=0.13u ng=4 rfmode=1
 XCB3  VB3 VSS        cap_cmim w=30u l=30u
 XCB4  VB3 VSS        cap_cmim w=30u l=30u
 
 * load resistor, 80 ohm
 XR2   OUT LD2 VSS    rppd w=10u l=2.8u b=0
 
-* equaliser tank capacitance, 0.1 pF
-XCT   OUT VSS        cap_cmim w=6u l=6u
-
-* wire estimate
-XCW1  S3 VSS         cparasitic c=5f
+* equaliser tank capacitance, 65 fF
+XCT   OUT VSS        cap_cmim w=6.5u l=6.5u
 
 .ends lna_cascode

@@ -2,20 +2,22 @@
 * lna_follower.spice   source follower into the mixer input
 * ---------------------------------------------------------------------------
 
-.subckt lna_follower VDD VSS IN OUT VB4
+.subckt lna_follower VDD VSS IN OUT VB4 VG4
 
 * coupling, 0.6 pF
 XCC   IN G4B cap_cmim w=20u l=20u
 
-* gate bias to VDD, 10 kohm
-* The gate sits at VDD, so OUT is one VGS below it and M4's VDS equals its
-* VGS; the sink keeps its headroom at the cold, low-supply corner.
-XRB   VDD G4B VSS    rppd w=0.5u l=19u b=0
+* gate bias from VG4, 10 kohm
+* VG4 is VDD in operation, so OUT is one VGS below it and M4's VDS equals
+* its VGS, and the sink keeps its headroom at the cold, low-supply corner.
+* Power-down pulls VG4 low and the follower draws nothing.
+XRB   VG4 G4B VSS    rppd w=0.5u l=19u b=0
 
 * gate stopper, 80 ohm
 * Kills the negative input resistance of a follower driven from an
-* inductive source into a capacitive load.
-XRS   G4B G4 VSS     rppd w=2u l=0.35u b=0
+* inductive source into a capacitive load. The kit draws rppd no shorter
+* than 0.5 um, so the 80 ohm is a wider square.
+XRS   G4B G4 VSS     rppd w=2.5u l=0.5u b=0
 
 * follower M4, 96 um at 3.0 mA
 * Wide for a low VGS, so RFOUT keeps the sink above 0.3 V at 1.08 V and

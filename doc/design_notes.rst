@@ -37,3 +37,187 @@ The PMOS XMP5 that feeds the VB3 stack is in triode at tt and ss_hot_low, where 
 ==============================
 
 With PD high the startup bench still draws 339 uA at tt, 229 to 438 uA over the corners. All of it flows from VDD through the follower M4 into the 2 kohm mixer load. The follower gate is tied to VDD through its bias resistor, and with VB4 pulled low the sink is off but M4 still drives RFOUT to one VGS below VDD. No specification row bounds this current. Pulling the follower gate low in power-down needs a power-down line into lna_follower, which changes its ports and goes through the plan review first. It stands in signoff/pending.
+
+7 Follower on in power-down
+===========================
+
+The fix of note 6 is in place. lna_bias drives a new line VG4 from the power-down inverter through an RC filter (10 kohm, 0.6 pF), and the follower's gate resistor now ends on VG4 instead of VDD. With PD high the follower gate goes to VSS with the sink gate, and the supply current in power-down falls from 229 to 438 uA to under 0.02 uA at the four corners (startup bench, schematic). The row pd_current holds it to 10 uA at every corner.
+
+8 Startup transient stalled at the power-down edge
+==================================================
+
+After the VG4 and VB3 lines were tied to the power-down inverter, the startup bench stopped at 150.08 us with 'timestep too small' (trouble at the cascode's coupling capacitor at tt, at the follower gate at ss_cold_low). Both gates now fall together within the 100 ns PD edge, and the default truncation tolerance stalled on a 1e-20 s step. The deck now sets ``trtol=1`` beside ``method=gear`` and ``reltol=1e-4``, and runs at every corner in about 18 s. A maximum step of 5 ns or tighter charge and absolute tolerances also cleared it, at higher cost.
+
+9 Linearity of the cascode stage
+================================
+
+The first cut gave an IIP3 of -12.77 dBm at tt (linearity bench, two tones at 3.95 and 4.05 GHz, -35 dBm each). The IM3 per tone was -69.0 dBc at D1, -55.8 dBc at S3, -46.7 dBc at D3 and -44.5 dBc at RFOUT, so the cascode stage made it. S3 swung 39 mV per tone against 42 mV at G2, because M3 carried the same current as M2 at a similar density, and M2 kept only 161 mV of VDS over VDSAT at tt and 53 mV at ss_hot_low. A sweep of one 8 um M2 instance (drain at 0.4 V) shows that the third-order term of its transconductance expands below about 30 uA/um and compresses above it at every corner. The first cut ran M2 at 55 uA/um, where it compressed together with the cascode's triode edge.
+
+The attempts below were made on the schematic, one ``signoff sim`` run per corner of the linearity, ac and headroom benches. Each missed the target of -10 dBm at every corner for the reason given, before the next was tried.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 10 10 10 10 36
+
+   * - Attempt
+     - tt
+     - ss_hot_low
+     - ss_cold_low
+     - ff_cold_high
+     - Why it missed
+   * - 1, stage-2 current halved (1.25 mA, 31 uA/um)
+     - -7.35
+     - -11.38
+     - -10.65
+     - -4.10
+     - M2 kept 167 mV at ss_hot_low and the VB3 stack still ran out of supply there. IM3 at D3 was -51.0 dBc at ss_hot_low.
+   * - 2, VB3 at VDD from the power-down line, stage-2 current at 3/8 (21 uA/um)
+     - -7.12
+     - -8.80
+     - -10.37
+     - -8.09
+     - M2's margin rose to 254 mV at ss_hot_low, but at ss_cold_low D3 reached -48.8 dBc. The 80 um M3 ran in weak inversion, so S3 carried -44.8 dBc of distortion, and M3's large source capacitance passed it on as current into D3.
+   * - 3, as 2 with M3 halved to 40 um
+     - -4.54
+     - -10.17
+     - -8.85
+     - -6.80
+     - D3 improved to -55.8 dBc at ss_cold_low, but M2's margin at ss_hot_low fell to 192 mV and D3 there rose to -53.3 dBc.
+
+Ways that moved the figure the wrong way or cost too much gain were tried at tt alone or at the four corners and are not attempts at the target. Resistive degeneration of M2 (about 25 ohm) at the first cut's current, with VB3 at VDD, gave -11.02 dBm at tt. M2 narrowed to 24 um at 55 uA/um gave -10.65 dBm at tt and -12.65 dBm at ss_hot_low. R2 halved lifted the ripple to 4.12 dB. M2 at L of 0.2 um cost 1 dB of least gain. A narrower follower, a 1.5 times follower current and a 1.5 times sink moved the worst corner by 0.5 dB or less.
+
+On attempt 3 the follower adds 3 to 5 dB to the IM3 of D3 at the slow corners, although the follower alone, driven with the same 50 mV per tone, gives -64 dBc at ss_hot_low. M2's square law leaves 2.8 to 3.8 mV at 100 MHz and 5 to 8 mV at 8 GHz on D3, and the follower mixes these second-order products with the tones. A single-ended stage cannot cancel them, and this sets the floor of the present topology.
+
+The circuit kept is attempt 3 with M3 at 48 um and XCT at 7 um squares, which put the cascode peak back at 5.25 GHz at tt on the schematic. After extraction XCT went to 6.5 um squares (section 14). The VB2 replica takes two unit mirror devices (31 uA) into a 1.49 um replica, and M2 runs near 23 uA/um at tt (0.93 mA, review finding V3). The figures of the final schematic are in the README.
+
+10 Cascode headroom
+===================
+
+With VB3 at VDD, S3 sits at VDD less M3's VGS, which is the most that the supply allows. M2's margin over its saturation voltage is now 355 mV at tt, 220 mV at ss_hot_low, 251 mV at ss_cold_low and 490 mV at ff_cold_high (headroom bench, schematic), against 53 mV at ss_hot_low before. M3 keeps at least 388 mV. The VB3 diode stack and its PMOS source, which ran in triode at tt and ss_hot_low, are gone. The crossings are in doc/crossings.rst.
+
+11 Linearity at the passives-against-transistors crossing
+=========================================================
+
+``make crossings`` gave an IIP3 of -11.06 dBm (-10.99 dBm after the XCT change of section 14) at ss, 85 C and 1.08 V with res and cap bcs, against the -10 dBm of row iip3_transistors, while every locked corner holds. The low RB of res bcs and the high temperature both raise the current of the constant-gm bias, so M2 runs at about 1.4 times its typical density, past the point where its expanding third-order term offsets the cascode's compression. IM3 at D3 rises to -51.5 dBc there, against -57.6 dBc at ss_hot_low, and the sink M5 keeps only 72 mV over its saturation voltage, so the follower adds 3.6 dB more.
+
+Three attempts were run at this crossing and at tt, ss_hot_low and ss_cold_low (linearity and ac benches, crossing configuration, schematic). None is kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 12 12 12 22
+
+   * - Attempt
+     - crossing
+     - tt
+     - ss_hot_low
+     - ss_cold_low
+     - Why it missed
+   * - 1, sink M5 1.5 times wider (18 instances, replica 3 um)
+     - -10.62
+     - -5.04
+     - -8.85
+     - -9.26
+     - M5's margin rose to 115 mV, but D3 stayed at -51.6 dBc.
+   * - 2, follower current at 0.75 times (three mirror units)
+     - -10.47
+     - -5.14
+     - -8.94
+     - -9.37
+     - As attempt 1. The stage-2 distortion at D3 is untouched.
+   * - 3, attempts 1 and 2 together
+     - -10.34
+     - -5.33
+     - -9.26
+     - -9.90
+     - Still short at the crossing, and ss_cold_low loses 0.8 dB.
+
+M2 at a lower density (18 instead of 21 uA/um) reaches -9.46 dBm at the crossing, but gives -11.37 dBm and a least gain of 13.81 dB at ss_cold_low, so it moves the miss to the cold corner. The crossing stands in signoff/pending with the figure of the circuit as kept. A bias for stage 2 that holds M2's overdrive rather than its transconductance would keep it at its IM3 minimum over temperature and resistor spread.
+
+12 Start-up proof of the bias
+=============================
+
+A slow supply ramp brings the constant-gm loop up through leakage even without its start-up branch. With XMS1's gate on VSS in a copy of the schematic, the 20 us ramp of the first block_bias bench still gave 192 uA at tt and 114 uA at ss_cold_low, the same as with the start-up branch, so that row proved nothing about the branch. A release from power-down is different, because the clamps hold the loop exactly in its zero state. Without the branch, the loop stayed dead after release at tt, ss_cold_low and ff_cold_high in the block bench, and the whole LNA's startup bench gave 0.23 mA at ss_cold_low and settling times of 3.8 to 37 us elsewhere. The block_bias bench now ramps the supply in power-down and reads the current 4 to 5 us after release, and the planted fault startup_gate_grounded (XMS1's gate on VSS, in the schematic and the layout script) fails its row.
+
+13 Layout failures
+==================
+
+The four blocks were drawn by scripts in layout/ and checked with ``signoff run`` on their own configurations. The table gives each failure met on the way and its fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 40 45
+
+   * - Block
+     - Failure
+     - Fix
+   * - lna_cg
+     - Cnt.g, gate contacts of the outer fingers outside the poly bar.
+     - The bar runs 0.09 um past the outer fingers.
+   * - lna_cg
+     - M2.c1, the source bus ended short of the last strip's vias.
+     - The bus runs past the device.
+   * - lna_cg
+     - M1.b and Pin.e, ptap1 insets its Metal1 from its Activ, which left notches at the ring's corners and a pin outside metal.
+     - The ring gets its own full-width Metal1.
+   * - lna_cascode
+     - Cnt.b, 28 errors at the ring corners, because ptap1 centres its contacts and a 5.4 um side put them too close to the corner rows.
+     - The sides are 5.5 um.
+   * - lna_cascode
+     - TM1.a, thin TopMetal1 slivers where two links met the plate edges.
+     - The links are aligned with their plates.
+   * - lna_follower
+     - LVS, XRS drawn at 0.5 um. The kit's PCell raises an rppd length under 0.5 um without a word, and a hand-drawn 0.35 um body fails Sal.a, Rppd.a and Rppd.e.
+     - XRS is 2.5 by 0.5 um in the schematic and the layout, which gives the same 80 ohm.
+   * - lna_follower
+     - V1.b, ring vias 0.16 um apart.
+     - 0.45 um pitch.
+   * - lna_bias
+     - The first build stopped, because the shared layer table had no NWell.
+     - The script draws the well on 31/0 itself.
+
+14 Schematic against extracted blocks
+=====================================
+
+The four blocks are drawn and every row of signoff/elvon.toml runs on their extractions, with the inductor models and elvon_lna's wire estimates between the blocks. The table compares the figures at tt (``signoff sim signoff/elvon.toml BENCH --schematic`` against ``signoff run signoff/elvon.toml``, the same circuit).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at tt
+     - Schematic
+     - Extracted blocks
+   * - Tone gain, function bench (dB)
+     - 19.22
+     - 19.32
+   * - Least gain, 3.1 to 5.0 GHz (dB)
+     - 17.87
+     - 18.14
+   * - Ripple (dB)
+     - 1.41
+     - 1.22
+   * - Greatest S11 (dB)
+     - -14.50
+     - -14.12
+   * - Greatest NF (dB)
+     - 3.87
+     - 3.67
+   * - Least Rollett K
+     - 1140
+     - 918
+   * - Greatest delta
+     - 0.304
+     - 0.347
+   * - IIP3 (dBm)
+     - -5.40
+     - -5.67
+   * - Stage-1 peak, RFIN to D1 (GHz)
+     - 3.15
+     - 3.10
+   * - Stage-2 peak, D1 to D3 (GHz)
+     - 5.40
+     - 5.25
+   * - Supply current (mA), power (mW)
+     - 8.39, 10.06
+     - 8.39, 10.06
+
+The extracted capacitance on D1 and D3 moves the stagger down. With XCT at 7 um squares, the stage-2 peak fell from 5.25 to 5.15 GHz at tt and to 4.90 GHz at ss_cold_low, and the least gain there fell from 14.98 dB on the schematic to 14.57 dB, 0.57 dB over the row gain_floor. XCT was cut to 6.5 um squares in the schematic and the layout script, which puts the extracted peak back at 5.25 GHz at tt and 5.0 GHz at ss_cold_low, and the least gain at ss_cold_low at 14.92 dB. The lower NF of the extraction comes from M1's gate resistance. Each drawn finger is simulated on its own, so the kit's fixed outer gate resistance is shared by 32 fingers instead of 8 instances. The wire estimates of elvon_lna stay until the assembled core is extracted.

@@ -91,3 +91,95 @@ A second reading of the plan against the specification raised the case below. It
      - serious
      - elvon_lna keeps its wire estimates on D1 (20 fF), D3 (15 fF) and the four bias lines, and they stay after the blocks are drawn until the assembled core, wires included, is drawn and extracted.
      - Every row on the schematic carries the estimates now. Drawing and extracting the assembled core is not built yet and stands in signoff/pending.
+
+3 Review of the first cut
+=========================
+
+The first cut was read as a netlist and measured with ngspice runs outside the project at tt and ss_hot_low. The table gives each finding with the fix that the cells now carry. Figures in the last column come from schematic runs of ``signoff sim`` at the four corners unless the entry names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1 power-down
+     - With PD high the supply drew 229 to 438 uA, all through the follower into the mixer load, because the follower gate was tied to VDD.
+     - serious
+     - lna_bias drives a new line VG4 from the power-down inverter through an RC filter, and the follower's gate resistor ends on it (design notes, section 7).
+     - Row pd_current (at most 10 uA) at every corner; the startup bench gives 0.00003 to 0.015 uA on the extracted blocks.
+   * - C2 linearity
+     - IIP3 of -12.7 dBm at tt and -14.4 dBm at ss_hot_low, made in the cascode stage.
+     - serious
+     - VB3 at VDD, stage-2 current cut to 0.93 mA (M2 near 23 uA/um at tt), M3 at 48 um, XCT at 6.5 um squares, after three recorded attempts (design notes, sections 9 and 14).
+     - Rows iip3_transistors (at least -10 dBm, every corner; -9.13 dBm worst, ss_cold_low, extracted blocks) and iip3_transistors_typical (at least -8 dBm at tt; -5.67 dBm) on the linearity bench, and row gain_floor (at least 14 dB; 14.92 dB worst). The crossing at res and cap bcs misses (-10.99 dBm) and stands in signoff/pending.
+   * - C3 cascode headroom
+     - M2 kept 53 mV over VDSAT at ss_hot_low and 10 mV at ss, 85 C, 1.08 V with res and cap bcs, and the VB3 source ran in triode.
+     - serious
+     - VB3 is the power-down inverter's output through its filter, so S3 sits at VDD less VGS3, and the VB3 stack is gone (design notes, section 10).
+     - The headroom bench (schematic only) at every corner and crossing in ``make crossings``, row m2_margin (at least 80 mV) of doc/crossings.rst.
+   * - C4 stale pending row
+     - The pending list held a note on the tool notes' resistor temperature rule, which is no unmet figure.
+     - minor
+     - The row is removed. The noise bench keeps its source check (source_noise_k within 0.5 K of 290 K).
+     - test_source_off_290_kelvin_fails, and source_noise_k in every noise run.
+
+4 Review of the plan for corners and layout
+===========================================
+
+A reviewer who had no part in the plan worked cases through it. Two of its findings bear on this stage of the work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1 fault on a drawn block
+     - Once a block is drawn, a patch to its schematic alone leaves the GDS unchanged, so the rows simulate the unpatched extraction. The VB1 replica without its source resistor moves the least gain by only 0.21 to 0.33 dB and fails no row.
+     - serious
+     - The planted circuit fault patches the schematic and the layout script alike, with ``build = "make layout"``, and is a slip that a row catches.
+     - The [[fault]] entries of signoff/elvon.toml.
+   * - P3 device probes in a bench
+     - A device probe such as @n...[vdss] names a schematic instance, which the extracted netlist renumbers, and the ngspice error voids the run and every row on it.
+     - serious
+     - Device quantities are read only by the headroom bench, which belongs to the crossing configuration and runs with ``--schematic``. The benches of signoff/elvon.toml read node voltages only.
+     - ``make crossings``.
+
+5 Review of the change
+======================
+
+The follower's new port and the gain rebalance change the architecture, so the proposed change (new follower and bias ports, VB3 and VG4 from the power-down inverter, stage-2 current at 0.85 mA, M3 at 48 um, the startup bench's tolerance) went to a reviewer who had no part in it. The reviewer had the specification, the architecture and the change with its netlists, and worked cases with ngspice decks of its own on the schematic, at 16 corners and crossings and in 30-sample mismatch runs (MOS mismatch only, resistors and capacitors nominal). Its findings and their state are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1 IIP3 minimum not robust
+     - IIP3 of -10.95 dBm at ss, 85 C, 1.08 V with res and cap bcs, -10.56 dBm at sf with the same conditions and -10.05 dBm with the inductors at 0.9 times at ss_cold_low. A 3 sigma offset of the VB2 replica (8.9 mV for 1.49 by 0.13 um) moves M2's current by +26 and -22 percent, and the IIP3 to -13.09 dBm at ss_cold_low and -12.25 dBm at the bcs crossing. In mismatch runs 8 of 30 samples fall below -10 dBm at -40 C and 5 of 30 at 85 C. The follower adds 5.6 dB at ss_hot_low, where M5 keeps 120 mV.
+     - moderate
+     - Not fixed. A replica three times larger (6 units into 4.47 um) was run in 30 samples of the project's process-and-mismatch draw at ss_cold_low and gave the same spread (sigma 1.33 dB, worst -14.17 dBm against -12.92 dBm as kept), because the draw also moves the loop current by 20 percent. The sink and follower changes of design notes, section 11, gain at most 0.7 dB at the crossing. The proper fix is a stage-2 bias that holds M2's overdrive rather than its transconductance.
+     - Rows iip3_transistors and iip3_transistors_typical at the four corners. The crossing stands in signoff/pending. The mismatch spread is written in design notes, section 11, and has no row.
+   * - V2 noise margin
+     - The stage-2 current cut lifts NF at tt from 3.39 to 3.88 dB and at ss_hot_low from 4.36 to 4.97 dB (schematic). With a Q of 8 it reaches 4.01 dB at tt and 5.11 dB at ss_hot_low, and 5.45 dB there with the -3 sigma replica offset. The stage-2 term of the noise budget (0.11) now measures about 0.26 at tt.
+     - moderate
+     - Not fixed, because more gm in stage 2 costs the IIP3 that the change was made for. The extracted blocks give 3.67 dB at tt and 4.80 dB at ss_hot_low, so the binding row keeps 0.7 dB and the typical stretch row 0.33 dB.
+     - Rows noise_figure at every corner and noise_figure_typical (stretch), and row noise_figure of doc/crossings.rst.
+   * - V3 VB2 replica
+     - XMC2 sits in triode at 9 of 16 corners, 99 mV at tt, because VGS2 lies below VDD less VGS3 when the supply is high. M2 then carries 28.8 to 30.8 times the replica current, 0.93 mA and 23.3 uA/um at tt, against the 27 times and 21 uA/um that the comments gave.
+     - minor
+     - The comments now state the real ratio and density. The replica is kept, because at the low supply, where M2's VDS is least, the cascode works and keeps M2's current up against DIBL (without it the least gain at ss_cold_low fell from 14.98 to 14.23 dB and the IIP3 there to -10.52 dBm).
+     - The figures of the README come from the circuit as it is.
+
+The reviewer found these to hold: M2 at least 183 mV out of triode at all 16 corners and crossings and 149 mV with the +3 sigma offset; M3 at least 276 mV; Rollett K at least 376 and |delta| at most 0.36 at 16 corners, also with a Q of 8 and the inductors at 0.9 and 1.1 times; start-up from the 100 us ramp at five corners, 8.5 to 15.5 nA with PD high, the follower's gate up 47 to 88 ns after release and before its sink; supply rejection from VDD to RFOUT of +2.5 dB at 4 GHz against +4.9 dB before; negligible noise from the VB3 and VG4 filters; least gain at least 14.93 dB at the corners and 14.08 dB worst in the mismatch runs at ss_cold_low; 10.06 mW at tt.

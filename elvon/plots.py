@@ -4,11 +4,11 @@
 
 """Draws the datasheet's gain, stage and noise curves.
 
-    python3 -m elvon.plots AC_FOLDER NOISE_FOLDER OUT_FOLDER
+    python3 -m elvon.plots AC_FOLDER NOISE_FOLDER OUT_FOLDER SOURCE
 
 The folders are run folders of the ac and noise benches, as signoff leaves
-them under build/signoff/. The figures name the corner and the run folder
-that they were drawn from.
+them under build/signoff/. SOURCE names the netlist of the run (schematic
+or extracted blocks). The figures name it and the corner.
 """
 
 import pathlib
@@ -33,7 +33,7 @@ def _band(axis):
     axis.grid(True, color="0.8", linewidth=0.5)
 
 
-def gain_plot(ac_folder, out, label):
+def gain_plot(ac_folder, out, label, source):
     data = read_raw(ac_folder / "ac.raw",
                     ["frequency", "v(port)", "v(rfout)", "v(rfin)", "v(xdut.d1)", "v(xdut.d3)"])
     ghz = data["frequency"] / 1e9
@@ -50,7 +50,7 @@ def gain_plot(ac_folder, out, label):
     left.axhline(-8, color="k", linewidth=0.6, linestyle=":")
     left.set_xlabel("frequency (GHz)")
     left.set_ylabel("dB")
-    left.set_title(f"Gain and S11, schematic, {label}", fontsize=9)
+    left.set_title(f"Gain and S11, {source}, {label}", fontsize=9)
     left.legend(fontsize=8)
 
     _band(right)
@@ -59,7 +59,7 @@ def gain_plot(ac_folder, out, label):
     right.plot(ghz, stage1 + stage2, label="product", linestyle="--")
     right.set_xlabel("frequency (GHz)")
     right.set_ylabel("dB")
-    right.set_title(f"Staggered stages, schematic, {label}", fontsize=9)
+    right.set_title(f"Staggered stages, {source}, {label}", fontsize=9)
     right.legend(fontsize=8)
 
     figure.tight_layout()
@@ -67,7 +67,7 @@ def gain_plot(ac_folder, out, label):
     plt.close(figure)
 
 
-def noise_plot(noise_folder, out, label):
+def noise_plot(noise_folder, out, label, source):
     data = read_raw(noise_folder / "noise.raw", ["frequency", "inoise_spectrum"])
     ghz = data["frequency"] / 1e9
     figure_db = rf.noise_figure_db(np.real(data["inoise_spectrum"]))
@@ -80,7 +80,7 @@ def noise_plot(noise_folder, out, label):
     axis.set_xlabel("frequency (GHz)")
     axis.set_ylabel("noise figure (dB)")
     axis.set_ylim(0, 6)
-    axis.set_title(f"Noise figure, schematic, {label}", fontsize=9)
+    axis.set_title(f"Noise figure, {source}, {label}", fontsize=9)
     figure.tight_layout()
     figure.savefig(out, dpi=DPI)
     plt.close(figure)
@@ -88,13 +88,14 @@ def noise_plot(noise_folder, out, label):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 3:
+    if len(argv) != 4:
         print(__doc__.strip(), file=sys.stderr)
         return 2
-    ac_folder, noise_folder, out = (pathlib.Path(item) for item in argv)
+    ac_folder, noise_folder, out = (pathlib.Path(item) for item in argv[:3])
+    source = argv[3]
     out.mkdir(parents=True, exist_ok=True)
-    gain_plot(ac_folder, out / "gain.png", ac_folder.name)
-    noise_plot(noise_folder, out / "noise.png", noise_folder.name)
+    gain_plot(ac_folder, out / "gain.png", ac_folder.name, source)
+    noise_plot(noise_folder, out / "noise.png", noise_folder.name, source)
     return 0
 
 

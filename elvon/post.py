@@ -16,7 +16,7 @@ import sys
 
 import numpy as np
 
-from elvon import rf, wave
+from elvon import linearity, rf, wave
 from elvon.raw import read_raw
 
 # ---------------------------------------------------------------------------
@@ -50,6 +50,15 @@ VDD_TOLERANCE     = 0.01
 TONE_FREQUENCY  = 4.0e9
 TONE_STOP       = 20e-9
 TONE_WINDOW     = (TONE_STOP - 10e-9, TONE_STOP)
+
+# ---------------------------------------------------------------------------
+# Two-tone run (seconds, hertz)
+# ---------------------------------------------------------------------------
+
+TWO_TONE_LOW     = 3.95e9
+TWO_TONE_HIGH    = 4.05e9
+TWO_TONE_WINDOW  = (10e-9, 30e-9)
+TWO_TONE_NODES   = {"d1": "v(xdut.d1)", "d3": "v(xdut.d3)", "rfout": "v(rfout)"}
 
 
 class CheckFailed(Exception):
@@ -344,12 +353,42 @@ def bench_function(report, folder):
     _operating_point(report, folder)
 
 
+def bench_linearity(report, folder):
+    def node(vector):
+        data = folder.load("lin.raw", ["time", vector])
+        return linearity.two_tone(
+            data["time"], np.real(data[vector]),
+            TWO_TONE_LOW, TWO_TONE_HIGH, *TWO_TONE_WINDOW,
+        )
+
+    def input_dbm():
+        source = node("v(vs)")
+        return linearity.available_power_dbm(min(source.low, source.high))
+
+    def tone_gain():
+        source, output = node("v(vs)"), node("v(rfout)")
+        if not (source.low > 0 and source.high > 0):
+            raise rf.MeasureError("a source tone is missing")
+        return float(rf.db20(2.0 * min(output.low / source.low, output.high / source.high)))
+
+    report.figure("pin_dbm", input_dbm)
+    report.figure("tone_gain_db", tone_gain)
+    for name, vector in TWO_TONE_NODES.items():
+        report.figure(f"im3_{name}_dbc", lambda vector=vector: node(vector).im3_dbc())
+    report.figure(
+        "iip3_dbm",
+        lambda: linearity.iip3_dbm(input_dbm(), node("v(rfout)").im3_dbc()),
+    )
+    _operating_point(report, folder)
+
+
 BENCHES = {
     "ac":        bench_ac,
     "noise":     bench_noise,
     "stability": bench_stability,
     "startup":   bench_startup,
     "function":  bench_function,
+    "linearity": bench_linearity,
 }
 
 

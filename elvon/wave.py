@@ -76,15 +76,21 @@ def settle_time(time, values, start, final, tolerance):
     return float(crossing - start)
 
 
-def tone_phasor(time, values, frequency, start, stop):
-    """Complex amplitude of the tone at frequency over [start, stop].
+def tone_phasors(time, values, frequencies, start, stop):
+    """Complex amplitudes of several tones over [start, stop].
 
-    Least-squares fit of cosine, sine and offset on the samples, each
-    weighted by its share of the time axis so that a nonuniform grid does
-    not bias the fit. Returns a such that values ~ Re(a exp(j w t)) + c.
+    Least-squares fit of a cosine and sine at each frequency and an offset,
+    each sample weighted by its share of the time axis so that a nonuniform
+    grid does not bias the fit. Returns one a per frequency, such that
+    values ~ sum Re(a exp(j w t)) + c.
     """
+    frequencies = np.asarray(frequencies, dtype=float)
+    if frequencies.ndim != 1 or frequencies.size < 1:
+        raise MeasureError("no tone frequency given")
+    if np.any(frequencies <= 0) or np.unique(frequencies).size != frequencies.size:
+        raise MeasureError("tone frequencies must be positive and distinct")
     window_time, window_values = _window(time, values, start, stop)
-    periods = (stop - start) * frequency
+    periods = (stop - start) * np.max(frequencies)
     if window_time.size < 8 * periods:
         raise MeasureError(
             f"{window_time.size} samples for {periods:.1f} periods, "
@@ -97,12 +103,17 @@ def tone_phasor(time, values, frequency, start, stop):
     weights[1:] += step / 2
     root = np.sqrt(weights)
 
-    phase = 2.0 * np.pi * frequency * window_time
-    basis = np.column_stack((np.cos(phase), np.sin(phase), np.ones_like(phase)))
+    phase = 2.0 * np.pi * np.outer(window_time, frequencies)
+    basis = np.column_stack((np.cos(phase), np.sin(phase), np.ones_like(window_time)))
     solution, _, rank, _ = np.linalg.lstsq(
         basis * root[:, None], window_values * root, rcond=None
     )
-    if rank < 3:
+    if rank < basis.shape[1]:
         raise MeasureError("tone fit is rank deficient")
-    cosine, sine, _ = solution
-    return complex(cosine, -sine)
+    count = frequencies.size
+    return solution[:count] - 1j * solution[count:2 * count]
+
+
+def tone_phasor(time, values, frequency, start, stop):
+    """Complex amplitude of the tone at frequency over [start, stop]."""
+    return complex(tone_phasors(time, values, [frequency], start, stop)[0])

@@ -18,6 +18,8 @@ FIGURES = {
     "stability": ["k_min", "delta_max", "op_idd_ma"],
     "startup": ["ramp_idd_ma", "pd_idd_ua", "release_idd_ma",
                 "release_settle_us", "power_mw"],
+    "linearity": ["pin_dbm", "tone_gain_db", "im3_d1_dbc", "im3_d3_dbc",
+                  "im3_rfout_dbc", "iip3_dbm", "op_idd_ma"],
 }
 
 DECKS = {
@@ -26,6 +28,7 @@ DECKS = {
     "function": "rl_network.cir",
     "stability": "amplifier_sp.cir",
     "startup": "startup.cir",
+    "linearity": "two_tone.cir",
 }
 
 

@@ -1,0 +1,314 @@
+# ---------------------------------------------------------------------------
+# lna_bias.py   layout of the constant-gm bias and replicas
+# ---------------------------------------------------------------------------
+
+import pathlib
+import sys
+
+import pya
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import kit
+
+# ---------------------------------------------------------------------------
+# Floor plan (um)
+# ---------------------------------------------------------------------------
+
+ROW_X       = 2.5
+DEVICE_GAP  = 0.7
+NMOS_Y      = 1.75      # bottom of the NMOS diffusions
+PMOS_Y      = 23.4      # top of the PMOS diffusions
+
+TRACK_Y     = 5.0       # lowest channel track
+TRACK_PITCH = 0.6
+TRACK_W     = 0.3
+STUB_W      = 0.22
+
+TIE_X       = 1.5       # VSS from the NMOS rail to its track
+STRAP_X     = 0.35      # VSS on Metal5 up to the upper capacitors
+
+RES_GAP     = 2.0       # from the core to the resistors
+RES_STAGGER = 0.6
+
+LINE_W      = 1.7
+LOW_CAPS_Y  = -2.2      # top of the lower capacitors
+HIGH_CAPS_Y = 27.2      # bottom of the upper capacitors
+CAP_GAP     = 2.0
+
+# channel tracks, bottom to top
+TRACKS = ["VSS", "SB", "S1", "Y2", "VB1", "VB2", "VB3", "VB4",
+          "SU", "NG", "PG", "R1", "R2", "R4", "PDB", "PD"]
+
+# rows, left to right: name, w, l, drain, gate, source
+# The mirror row is interdigitated about XMP1 and XMP2: XMP3, XMP4 and XMP6
+# each have their centroid in the middle of the row.
+DUMMY_P = ("dummy", 8.0, 0.5, "VDD", "VDD", "VDD")
+PMOS_ROW = [
+    ("XMS2",  0.5, 10.0, "SU",  "PD",  "VDD"),
+    ("XMI1",  1.0, 0.13, "PDB", "PD",  "VDD"),
+    ("XMD1",  1.0, 0.13, "PG",  "PDB", "VDD"),
+    DUMMY_P,
+    ("XMP6a", 8.0, 0.5,  "R4",  "PG",  "VDD"),
+    ("XMP3a", 8.0, 0.5,  "R1",  "PG",  "VDD"),
+    ("XMP4a", 8.0, 0.5,  "R2",  "PG",  "VDD"),
+    ("XMP6b", 8.0, 0.5,  "R4",  "PG",  "VDD"),
+    ("XMP3b", 8.0, 0.5,  "R1",  "PG",  "VDD"),
+    ("XMP1",  8.0, 0.5,  "PG",  "PG",  "VDD"),
+    ("XMP2",  8.0, 0.5,  "NG",  "PG",  "VDD"),
+    ("XMP3c", 8.0, 0.5,  "R1",  "PG",  "VDD"),
+    ("XMP6c", 8.0, 0.5,  "R4",  "PG",  "VDD"),
+    ("XMP4b", 8.0, 0.5,  "R2",  "PG",  "VDD"),
+    ("XMP3d", 8.0, 0.5,  "R1",  "PG",  "VDD"),
+    ("XMP6d", 8.0, 0.5,  "R4",  "PG",  "VDD"),
+    DUMMY_P,
+]
+
+# XMN1 sits between two pairs of XMN2, so the pair shares one centroid.
+DUMMY_N = ("dummy", 2.0, 0.5, "VSS", "VSS", "VSS")
+NMOS_ROW = [
+    ("XMS1",  1.0,  0.5,  "PG",  "SU",  "VSS"),
+    ("XMS3",  2.0,  0.5,  "SU",  "NG",  "VSS"),
+    ("XMS4",  0.5,  0.13, "SU",  "PD",  "VSS"),
+    ("XMI2",  0.5,  0.13, "PDB", "PD",  "VSS"),
+    ("XMD2",  1.0,  0.13, "NG",  "PD",  "VSS"),
+    ("XMD3",  1.0,  0.13, "VB1", "PD",  "VSS"),
+    ("XMD4",  1.0,  0.13, "VB2", "PD",  "VSS"),
+    ("XMD5",  1.0,  0.13, "VB3", "PD",  "VSS"),
+    ("XMD6",  1.0,  0.13, "VB4", "PD",  "VSS"),
+    DUMMY_N,
+    ("XMN2a", 2.0,  0.5,  "PG",  "NG",  "SB"),
+    ("XMN2b", 2.0,  0.5,  "PG",  "NG",  "SB"),
+    ("XMN1",  2.0,  0.5,  "NG",  "NG",  "VSS"),
+    ("XMN2c", 2.0,  0.5,  "PG",  "NG",  "SB"),
+    ("XMN2d", 2.0,  0.5,  "PG",  "NG",  "SB"),
+    DUMMY_N,
+    ("XMR1",  1.11, 0.13, "R1",  "R1",  "S1"),
+    ("XMC2",  1.79, 0.13, "R2",  "VB3", "Y2"),
+    ("XMR2",  1.49, 0.13, "Y2",  "R2",  "VSS"),
+    ("XMR4",  2.0,  0.3,  "R4",  "R4",  "VSS"),
+]
+
+# resistors, laid along x: name, w, l, left net, right net, y of the centre
+# Each filter resistor sits at the height of its line on TopMetal1. A line to
+# a farther capacitor must lie farther from that row of capacitors, or two
+# lines cross.
+RESISTORS = [
+    ("XRF5", 0.5, 19.0, "PDB", "VG4", 1.5),
+    ("XRF1", 0.5, 11.0, "R1",  "VB1", 4.9),
+    ("XRF4", 0.5, 48.0, "R4",  "VB4", 8.3),
+    ("XRB",  1.0, 23.9, "SB",  "VSS", 12.0),
+    ("XRS1", 1.0, 1.8,  "S1",  "VSS", 15.5),
+    ("XRF2", 0.5, 38.0, "R2",  "VB2", 21.0),
+    ("XRF3", 0.5, 38.0, "PDB", "VB3", 24.5),
+]
+
+# capacitors, left to right in each row: name, side, net
+LOW_CAPS = [
+    ("XCF4", 40.0, "VB4"),
+    ("XCF1", 32.0, "VB1"),
+    ("XCF5", 20.0, "VG4"),
+]
+HIGH_CAPS = [
+    ("XCF2", 40.0, "VB2"),
+    ("XCF3", 40.0, "VB3"),
+]
+
+layout, top = kit.new_layout("lna_bias")
+track_y = {net: TRACK_Y + TRACK_PITCH * i for i, net in enumerate(TRACKS)}
+stubs = []      # (net, x, y, layer) from a terminal to its track
+
+
+def via(name, x, y):
+    kit.rect(top, name, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
+def up_to_metal3(x, y):
+    """Via1 to Via3 stacked on one point, with their landing pads."""
+    via("Via1", x, y)
+    kit.rect(top, "Metal2", x - STUB_W / 2, y - 0.35, x + STUB_W / 2, y + 0.35)
+    via("Via2", x, y)
+    kit.rect(top, "Metal3", x - STUB_W / 2, y - 0.35, x + STUB_W / 2, y + 0.35)
+    via("Via3", x, y)
+
+
+def stack(x, y, top_layer, columns=2, rows=2):
+    kit.place(top, "via_stack", {"b_layer": "Metal1", "t_layer": top_layer,
+                                 "vn_columns": columns, "vn_rows": rows}, x, y)
+
+
+# ---------------------------------------------------------------------------
+# One transistor with its strips, gate pad and stubs
+# ---------------------------------------------------------------------------
+
+# Each device is drawn in a frame with its rail below (y < 0) and the
+# channel above (y > w). The PMOS row is the same frame mirrored, with VDD
+# on top. Strips on the rail net drop onto it, and the other terminals get
+# a stub: Metal2 in the NMOS row, Metal4 in the PMOS row, so the two rows
+# never cross in the channel.
+
+def transistor(kind, w, l, x0, drain, gate, source):
+    nmos = kind == "nmos"
+    rail = "VSS" if nmos else "VDD"
+    y0, sign = (NMOS_Y, 1) if nmos else (PMOS_Y, -1)
+    kit.place(top, kind, {"w": f"{w:g}u", "l": f"{l:g}u", "ng": "1"}, x0, y0, mirror=not nmos)
+
+    def box(layer, x1, y1, x2, y2):
+        kit.rect(top, layer, x0 + x1, y0 + sign * y1, x0 + x2, y0 + sign * y2)
+
+    def terminal(net, x, y):
+        x, y = x0 + x, y0 + sign * y
+        if nmos:
+            via("Via1", x, y)
+        else:
+            up_to_metal3(x, y)
+        stubs.append((net, x, y, "Metal2" if nmos else "Metal4"))
+
+    # strips and gate of the ng=1 PCell
+    source_x = 0.15
+    drain_x = l + 0.53
+    gate_x = 0.34 + l / 2
+    via_y = max(w - 0.35, 0.15)
+
+    for net, x in ((source, source_x), (drain, drain_x)):
+        if net == rail:
+            box("Metal1", x - 0.08, -0.25, x + 0.08, 0.05)
+        elif not (x == drain_x and net == gate):
+            box("Metal1", x - 0.105, via_y - 0.145, x + 0.105, via_y + 0.145)
+            terminal(net, x, via_y)
+
+    if gate == rail:
+        box("GatPoly", gate_x - 0.15, -0.50, gate_x + 0.15, -0.18)
+        box("Cont", gate_x - 0.08, -0.42, gate_x + 0.08, -0.26)
+        return l + 0.68
+
+    # Below 0.5 um the gate is too close to its strips for three stubs, so
+    # its pad moves out past the drain.
+    pad_x = gate_x if l >= 0.5 else drain_x + 0.5
+    if pad_x == gate_x:
+        box("GatPoly", gate_x - 0.15, w + 0.18, gate_x + 0.15, w + 0.50)
+    else:
+        box("GatPoly", gate_x - l / 2, w + 0.18, pad_x + 0.15, w + 0.50)
+    box("Cont", pad_x - 0.08, w + 0.26, pad_x + 0.08, w + 0.42)
+    box("Metal1", pad_x - 0.145, w + 0.21, pad_x + 0.145, w + 0.80)
+    terminal(gate, pad_x, w + 0.60)
+
+    if drain == gate:
+        box("Metal1", drain_x - 0.08, w - 0.05, drain_x + 0.08, w + 0.47)
+        box("Metal1", min(drain_x, pad_x) - 0.145, w + 0.21, max(drain_x, pad_x) + 0.145, w + 0.47)
+
+    return max(l + 0.68, pad_x + 0.15)
+
+
+def row(kind, devices):
+    x = ROW_X
+    for _, w, l, drain, gate, source in devices:
+        x += transistor(kind, w, l, x, drain, gate, source) + DEVICE_GAP
+    return x - DEVICE_GAP
+
+
+# ---------------------------------------------------------------------------
+# Rows and their rails
+# ---------------------------------------------------------------------------
+
+nmos_end = row("nmos", NMOS_ROW)
+pmos_end = row("pmos", PMOS_ROW)
+core_end = max(nmos_end, pmos_end) + 0.6
+
+# VSS: substrate taps under the NMOS row
+kit.place(top, "ptap1", {"w": f"{core_end:.2f}u", "l": "1u"}, 0.0, NMOS_Y - 1.65)
+kit.rect(top, "Metal1", 0.0, 0.0, core_end, NMOS_Y - 0.21)
+
+# VDD: well taps over the PMOS row, in one well
+well_left = ROW_X - 0.6
+kit.place(top, "ntap1", {"w": f"{core_end - well_left - 0.6:.2f}u", "l": "1u"},
+          well_left + 0.3, PMOS_Y + 0.65)
+kit.rect(top, "Metal1", well_left, PMOS_Y + 0.21, core_end, PMOS_Y + 1.75)
+
+# kit.LAYERS has no NWell, so the well is drawn on its number (31/0).
+nwell = layout.layer(31, kit.DRAWING)
+top.shapes(nwell).insert(pya.DBox(well_left - 0.3, PMOS_Y - 8.31, core_end + 0.3, PMOS_Y + 1.95))
+
+# VSS tie to its track
+via("Via1", TIE_X, 0.77)
+stubs.append(("VSS", TIE_X, 0.77, "Metal2"))
+
+# ---------------------------------------------------------------------------
+# Resistors right of the core
+# ---------------------------------------------------------------------------
+
+res_x = core_end + RES_GAP
+stack_x = res_x + RES_STAGGER * len(RESISTORS) + max(r[2] for r in RESISTORS) + 2.5
+line_ends = {}
+
+for index, (name, w, l, left, right, y) in enumerate(RESISTORS):
+    x = res_x + RES_STAGGER * index
+    kit.place(top, "rppd", {"w": f"{w:g}u", "l": f"{l:g}u", "b": "0"}, x, y + w / 2, rotation=270)
+    left_x, right_x = x - 0.28, x + l + 0.28
+    via("Via1", left_x, y)
+    stubs.append((left, left_x, y, "Metal2"))
+    if right in track_y:
+        via("Via1", right_x, y)
+        stubs.append((right, right_x, y, "Metal2"))
+    if right != "VSS":
+        kit.rect(top, "Metal1", right_x - 0.15, y - 0.2, stack_x, y + 0.2)
+        stack(stack_x, y, "TopMetal1")
+        line_ends[right] = y
+
+# ---------------------------------------------------------------------------
+# Channel: stubs and tracks
+# ---------------------------------------------------------------------------
+
+for net, x, y, layer in stubs:
+    yt = track_y[net]
+    end = yt + 0.145 if yt > y else yt - 0.145
+    start = y - 0.145 if yt > y else y + 0.145
+    kit.rect(top, layer, x - STUB_W / 2, start, x + STUB_W / 2, end)
+    via("Via2" if layer == "Metal2" else "Via3", x, yt)
+
+for net, yt in track_y.items():
+    xs = [x for n, x, _, _ in stubs if n == net]
+    if net == "PD":
+        xs.append(0.9)
+    kit.rect(top, "Metal3", min(xs) - 0.2, yt - TRACK_W / 2, max(xs) + 0.2, yt + TRACK_W / 2)
+
+# ---------------------------------------------------------------------------
+# Capacitors and their lines
+# ---------------------------------------------------------------------------
+
+for caps, low in ((LOW_CAPS, True), (HIGH_CAPS, False)):
+    x = 0.0
+    for index, (name, side, net) in enumerate(caps):
+        y = LOW_CAPS_Y - side if low else HIGH_CAPS_Y
+        kit.place(top, "cmim", {"w": f"{side:g}u", "l": f"{side:g}u"}, x, y)
+
+        # line on TopMetal1 from the resistor end into the top plate
+        line_y = line_ends[net]
+        turn_x = x + side / 2
+        plate_y = y + side - 2.0 if low else y + 2.0
+        kit.rect(top, "TopMetal1", turn_x - LINE_W / 2, line_y - LINE_W / 2, stack_x + 0.82, line_y + LINE_W / 2)
+        kit.rect(top, "TopMetal1", turn_x - LINE_W / 2, min(line_y, plate_y), turn_x + LINE_W / 2, max(line_y, plate_y))
+        kit.pin(top, "TopMetal1", net, turn_x - 2.0, y + side / 2 - 2.0, turn_x + 2.0, y + side / 2 + 2.0)
+
+        # bottom plate strap across the gap to the next one
+        if index + 1 < len(caps):
+            shared = min(side, caps[index + 1][1])
+            strap_y = LOW_CAPS_Y - shared if low else HIGH_CAPS_Y
+            kit.rect(top, "Metal5", x + side + 0.3, strap_y, x + side + CAP_GAP - 0.3, strap_y + shared)
+        x += side + CAP_GAP
+
+# bottom plates to the VSS rail: lower row down, upper row by the left strap
+for x in (10.0, 30.0):
+    stack(x, 0.77, "Metal5")
+    kit.rect(top, "Metal5", x - 0.35, LOW_CAPS_Y - 1.0, x + 0.35, 0.77)
+stack(STRAP_X, 0.77, "Metal5")
+kit.rect(top, "Metal5", STRAP_X - 0.35, LOW_CAPS_Y - 1.0, STRAP_X + 0.35, HIGH_CAPS_Y + 1.0)
+
+# ---------------------------------------------------------------------------
+# Ports
+# ---------------------------------------------------------------------------
+
+kit.pin(top, "Metal1", "VSS", 3.0, 0.0, 13.0, NMOS_Y - 0.21)
+kit.pin(top, "Metal1", "VDD", 3.0, PMOS_Y + 0.21, 13.0, PMOS_Y + 1.75)
+kit.pin(top, "Metal3", "PD", 0.7, track_y["PD"] - TRACK_W / 2, 1.3, track_y["PD"] + TRACK_W / 2)
+
+kit.write(layout, "lna_bias")

@@ -1,0 +1,163 @@
+# ---------------------------------------------------------------------------
+# lna_follower.py   layout of the source follower and its sink
+# ---------------------------------------------------------------------------
+
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import kit
+
+# ---------------------------------------------------------------------------
+# Floor plan (um)
+# ---------------------------------------------------------------------------
+
+FINGERS     = 48
+M4_PITCH    = 0.51      # strip pitch of the nmos PCell at l = 0.13 um
+M5_PITCH    = 0.68      # and at l = 0.3 um
+M4_W        = 24.78
+M5_W        = 32.94
+M4_X        = (M5_W - M4_W) / 2
+M4_Y        = 2.60
+CENTRE      = M5_W / 2
+
+RING        = 1.0
+RING_LEFT   = -2.5
+RING_RIGHT  = M5_W + 2.5
+RING_BOTTOM = -3.5
+RING_TOP    = 8.6
+
+XRS_W       = 2.5
+XRS_Y       = 6.0
+XCC_SIZE    = 20.0
+XCC_Y       = 10.5
+XRB_X       = 3.5
+XRB_Y       = 10.5
+XRB_L       = 19.0
+XCB_SIZE    = 30.0
+XCB_TOP     = -6.0
+
+PIN_LEFT    = RING_LEFT - 2.0
+PIN_RIGHT   = RING_RIGHT + 2.0
+
+layout, top = kit.new_layout("lna_follower")
+
+
+def strips(x0, y0, pitch, low_parity):
+    """Tie every source/drain strip to the low or the high Metal2 band."""
+    for k in range(FINGERS + 1):
+        x = x0 + 0.15 + pitch * k
+        via_y = (0.30, 0.71) if k % 2 == low_parity else (1.33, 1.74)
+        kit.rect(top, "Metal1", x - 0.105, y0 + via_y[0] - 0.145, x + 0.105, y0 + via_y[1] + 0.145)
+        for y in via_y:
+            kit.rect(top, "Via1", x - 0.095, y0 + y - 0.095, x + 0.095, y0 + y + 0.095)
+
+
+def gate_bar(x0, y0, width, pitch, length, bar_y):
+    """Poly bar across the fingers at bar_y, with one contact a finger."""
+    kit.rect(top, "GatPoly", x0 + 0.25, y0 + bar_y, x0 + width - 0.25, y0 + bar_y + 0.32)
+    for j in range(FINGERS):
+        x = x0 + 0.34 + length / 2 + pitch * j
+        kit.rect(top, "Cont", x - 0.08, y0 + bar_y + 0.08, x + 0.08, y0 + bar_y + 0.24)
+
+
+# ---------------------------------------------------------------------------
+# M5 sink below, M4 follower above, 48 fingers of 2 um each
+# ---------------------------------------------------------------------------
+
+kit.place(top, "nmos", {"w": "96u", "l": "0.3u", "ng": str(FINGERS)}, 0, 0)
+kit.place(top, "nmos", {"w": "96u", "l": "0.13u", "ng": str(FINGERS)}, M4_X, M4_Y)
+
+# M5: even strips VSS (low band), odd strips OUT (high band)
+# M4: odd strips OUT (low band), even strips VDD (high band)
+strips(0, 0, M5_PITCH, 0)
+strips(M4_X, M4_Y, M4_PITCH, 1)
+
+# VB4 bar under M5, G4 bar over M4, both joined on Metal1
+gate_bar(0, 0, M5_W, M5_PITCH, 0.30, -0.50)
+kit.rect(top, "Metal1", 0.25, -0.47, M5_W - 0.25, -0.21)
+gate_bar(M4_X, M4_Y, M4_W, M4_PITCH, 0.13, 2.18)
+kit.rect(top, "Metal1", M4_X + 0.25, M4_Y + 2.21, M4_X + M4_W - 0.25, M4_Y + 2.70)
+
+# Metal2 buses: VSS low on M5, OUT shared between the two, VDD high on M4
+kit.rect(top, "Metal2", RING_LEFT, 0.10, RING_RIGHT, 0.85)
+kit.rect(top, "Metal2", 0.10, 1.15, PIN_RIGHT, 1.90)
+kit.rect(top, "Metal2", M4_X + 0.10, 1.15, M4_X + M4_W - 0.10, M4_Y + 0.85)
+kit.rect(top, "Metal2", PIN_LEFT, M4_Y + 1.15, M4_X + M4_W + 0.20, M4_Y + 1.90)
+
+# VSS bus down to the ring on both sides
+for x in (RING_LEFT + 0.5, RING_RIGHT - 0.5):
+    for y in (0.25, 0.70):
+        kit.rect(top, "Via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+# ---------------------------------------------------------------------------
+# Gate stopper XRS on top of the G4 bar
+# ---------------------------------------------------------------------------
+
+# XRS is drawn 2.5 by 0.5 um, which gives the same 80 ohm as the schematic's
+# 2 by 0.35 um. Rppd.a and Rppd.e refuse a body shorter than 0.5 um, and the
+# PCell silently raises l to 0.5 um, which would give 100 ohm.
+xrs_x = CENTRE - XRS_W / 2
+kit.place(top, "rppd", {"w": "2.5u", "l": "0.5u", "b": "0"}, xrs_x, XRS_Y)
+kit.rect(top, "Metal1", xrs_x + 0.02, M4_Y + 2.50, xrs_x + XRS_W - 0.02, XRS_Y - 0.13)
+xrs_head = XRS_Y + 0.5 + 0.28
+kit.place(top, "via_stack", {"b_layer": "Metal1", "t_layer": "Metal5",
+                             "vn_columns": 4, "vn_rows": 1}, CENTRE, xrs_head)
+
+# ---------------------------------------------------------------------------
+# Substrate ring
+# ---------------------------------------------------------------------------
+
+kit.substrate_ring(top, RING_LEFT, RING_BOTTOM, RING_RIGHT, RING_TOP, RING)
+
+# ---------------------------------------------------------------------------
+# Coupling capacitor XCC and gate feed XRB above the ring
+# ---------------------------------------------------------------------------
+
+xcc_x = CENTRE - XCC_SIZE / 2
+kit.place(top, "cmim", {"w": "20u", "l": "20u"}, xcc_x, XCC_Y)
+
+# G4B: XRS head up to the bottom plate on Metal5
+kit.rect(top, "Metal5", CENTRE - 0.76, xrs_head - 0.10, CENTRE + 0.76, XCC_Y)
+
+kit.place(top, "rppd", {"w": "0.5u", "l": "19u", "b": "0"}, XRB_X, XRB_Y)
+xrb_foot = XRB_Y - 0.28
+kit.place(top, "via_stack", {"b_layer": "Metal1", "t_layer": "Metal5",
+                             "vn_columns": 2, "vn_rows": 2}, XRB_X + 0.25, xrb_foot)
+kit.rect(top, "Metal5", XRB_X - 0.10, xrb_foot - 0.305, xcc_x + 1.0, xrb_foot + 0.305)
+
+# IN tab off the top plate
+kit.rect(top, "TopMetal1", CENTRE - 2.5, XCC_Y + XCC_SIZE - 0.55, CENTRE + 2.5, XCC_Y + XCC_SIZE + 3.0)
+
+# ---------------------------------------------------------------------------
+# VB4 decoupling XCB under M5's gate
+# ---------------------------------------------------------------------------
+
+xcb_x = CENTRE - XCB_SIZE / 2
+kit.place(top, "cmim", {"w": "30u", "l": "30u"}, xcb_x, XCB_TOP - XCB_SIZE)
+
+stack_xs = (2.5, CENTRE, M5_W - 2.5)
+for x in stack_xs:
+    kit.place(top, "via_stack", {"b_layer": "Metal1", "t_layer": "TopMetal1",
+                                 "vn_columns": 2, "vn_rows": 2}, x, -0.75)
+kit.rect(top, "TopMetal1", stack_xs[0] - 0.82, -1.57, stack_xs[-1] + 0.82, 0.07)
+kit.rect(top, "TopMetal1", CENTRE - 2.5, XCB_TOP - 3.0, CENTRE + 2.5, -1.57)
+
+# bottom plate to the ring
+for x in (xcb_x + 2.0, xcb_x + XCB_SIZE - 2.0):
+    kit.place(top, "via_stack", {"b_layer": "Metal1", "t_layer": "Metal5",
+                                 "vn_columns": 2, "vn_rows": 2}, x, RING_BOTTOM + RING / 2)
+    kit.rect(top, "Metal5", x - 0.35, XCB_TOP + 0.5, x + 0.35, RING_BOTTOM + RING / 2)
+
+# ---------------------------------------------------------------------------
+# Ports
+# ---------------------------------------------------------------------------
+
+kit.pin(top, "Metal2", "VDD", PIN_LEFT, M4_Y + 1.15, PIN_LEFT + 1.0, M4_Y + 1.90)
+kit.pin(top, "Metal1", "VSS", RING_LEFT + 3.0, RING_BOTTOM, RING_RIGHT - 3.0, RING_BOTTOM + RING)
+kit.pin(top, "TopMetal1", "IN", CENTRE - 2.5, XCC_Y + XCC_SIZE + 2.0, CENTRE + 2.5, XCC_Y + XCC_SIZE + 3.0)
+kit.pin(top, "Metal2", "OUT", PIN_RIGHT - 1.0, 1.15, PIN_RIGHT, 1.90)
+kit.pin(top, "TopMetal1", "VB4", CENTRE - 2.5, XCB_TOP + 0.5, CENTRE + 2.5, RING_BOTTOM - 0.5)
+kit.pin(top, "Metal1", "VG4", XRB_X + 0.02, XRB_Y + XRB_L + 0.13, XRB_X + 0.48, XRB_Y + XRB_L + 0.43)
+
+kit.write(layout, "lna_follower")
