@@ -64,24 +64,25 @@ figures: venv layout
 # Block layouts
 # ---------------------------------------------------------------------------
 
-# Every script in layout/ but the shared kit.py draws the block of its name.
+# Every script in layout/ draws the block of its name; layout/kit holds
+# their shared basics and the snapshot script.
 # GDS is never committed, so test builds it first.
 PDK_ROOT      ?= /opt/pdk
 KLAYOUT_TECH  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 KLAYOUT       := KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r
-DRAWN         := $(filter-out kit,$(basename $(notdir $(wildcard layout/*.py))))
+DRAWN         := $(basename $(notdir $(wildcard layout/*.py)))
 GDS           := $(DRAWN:%=build/gds/%.gds)
 
 .PHONY: layout layout-figures
 
 layout: $(GDS)
 
-build/gds/%.gds: layout/%.py layout/kit.py
+build/gds/%.gds: layout/%.py layout/kit/__init__.py
 	$(KLAYOUT) $<
 
 layout-figures: layout
 	@for cell in $(DRAWN); do \
-	    $(KLAYOUT) layout/kit.py -rd gds=build/gds/$$cell.gds \
+	    $(KLAYOUT) layout/kit/snapshot.py -rd gds=build/gds/$$cell.gds \
 	        -rd png=doc/figures/layout_$$cell.png || exit $$?; \
 	done
 

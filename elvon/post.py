@@ -354,12 +354,16 @@ def bench_function(report, folder):
 
 
 def bench_linearity(report, folder):
+    fits = {}
+
     def node(vector):
-        data = folder.load("lin.raw", ["time", vector])
-        return linearity.two_tone(
-            data["time"], np.real(data[vector]),
-            TWO_TONE_LOW, TWO_TONE_HIGH, *TWO_TONE_WINDOW,
-        )
+        if vector not in fits:
+            data = folder.load("lin.raw", ["time", vector])
+            fits[vector] = linearity.two_tone(
+                data["time"], np.real(data[vector]),
+                TWO_TONE_LOW, TWO_TONE_HIGH, *TWO_TONE_WINDOW,
+            )
+        return fits[vector]
 
     def input_dbm():
         source = node("v(vs)")

@@ -9,6 +9,7 @@ import shutil
 import subprocess
 import sys
 
+import numpy as np
 import pytest
 
 ROOT  = pathlib.Path(__file__).resolve().parent.parent
@@ -29,6 +30,19 @@ def run_ngspice(deck, folder):
     assert result.returncode == 0, f"ngspice failed on {deck}:\n{log}"
     assert "error" not in log.lower(), f"ngspice reported an error on {deck}:\n{log}"
     return log
+
+
+def run_deck_once(factory, deck):
+    """Run folder of one deck, made once for the tests that read it."""
+    folder = factory.mktemp(pathlib.Path(deck).stem)
+    run_ngspice(deck, folder)
+    return folder
+
+
+def nonuniform_time(stop, count, seed=1):
+    """Time axis with steps spread between 0.2 and 1.8 of the mean."""
+    steps = np.random.default_rng(seed).uniform(0.2, 1.8, count)
+    return np.concatenate(([0.0], np.cumsum(steps))) * stop / steps.sum()
 
 
 class PostResult:
@@ -65,9 +79,7 @@ def run_post(bench, folder, temperature="27", vdd="1.2", corner="tt"):
 @pytest.fixture(scope="session")
 def network_run(tmp_path_factory):
     """Run folder of the RL network deck, shared read-only by the tests."""
-    folder = tmp_path_factory.mktemp("rl_network")
-    run_ngspice("rl_network.cir", folder)
-    return folder
+    return run_deck_once(tmp_path_factory, "rl_network.cir")
 
 
 @pytest.fixture

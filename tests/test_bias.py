@@ -6,7 +6,7 @@ import math
 
 import pytest
 
-from conftest import run_ngspice, run_post
+from conftest import run_deck_once, run_ngspice, run_post
 
 # load of startup.cir
 LOAD_MA     = 1.2 / 240 * 1e3
@@ -17,9 +17,7 @@ EDGE_US     = 0.01
 
 @pytest.fixture(scope="module")
 def startup_run(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("startup")
-    run_ngspice("startup.cir", folder)
-    return folder
+    return run_deck_once(tmp_path_factory, "startup.cir")
 
 
 def test_dead_bias_voids_the_run(network_copy):

@@ -7,7 +7,7 @@ import math
 import numpy as np
 import pytest
 
-from conftest import run_ngspice, run_post
+from conftest import nonuniform_time, run_deck_once, run_post
 from elvon import linearity, rf
 
 LOW      = 3.95e9
@@ -37,16 +37,13 @@ def synthetic(time, low, high, im3_low, im3_high, offset=0.0):
     return values
 
 
-def nonuniform_time(count=20000, seed=3):
-    steps = np.random.default_rng(seed).uniform(0.3, 1.7, count)
-    return np.concatenate(([0.0], np.cumsum(steps))) * 30e-9 / steps.sum()
+def record_time():
+    return nonuniform_time(WINDOW[1], 20000, seed=3)
 
 
 @pytest.fixture(scope="module")
 def cubic_run(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("two_tone")
-    run_ngspice("two_tone.cir", folder)
-    return folder
+    return run_deck_once(tmp_path_factory, "two_tone.cir")
 
 
 # ---------------------------------------------------------------------------
@@ -75,7 +72,7 @@ def test_cubic_chain_im3_by_node(cubic_run):
 
 
 def test_intercept_from_synthetic_cubic():
-    time = nonuniform_time()
+    time = record_time()
     for a3 in (-0.5, -1.0):
         amplitude = 0.05
         source = 2 * amplitude * (np.cos(2 * np.pi * LOW * time) + np.cos(2 * np.pi * HIGH * time))
@@ -96,7 +93,7 @@ def test_intercept_from_synthetic_cubic():
 
 @pytest.mark.parametrize("im3_low, im3_high", [(2e-4, 5e-5), (5e-5, 2e-4)])
 def test_worse_sideband_is_taken(im3_low, im3_high):
-    time = nonuniform_time()
+    time = record_time()
     values = synthetic(time, 0.1, 0.1, im3_low, im3_high, offset=0.4)
     tones = linearity.two_tone(time, values, LOW, HIGH, *WINDOW)
     assert tones.im3_dbc() == pytest.approx(20 * math.log10(2e-4 / 0.1), abs=0.01)
@@ -109,7 +106,7 @@ def test_sideband_against_its_own_tone(low, high):
 
 
 def test_second_order_products_stay_out_of_im3():
-    time = nonuniform_time()
+    time = record_time()
     values = synthetic(time, 0.1, 0.1, 1e-5, 1e-5)
     for frequency in (HIGH - LOW, LOW + HIGH, 2 * LOW, 2 * HIGH):
         values += 0.02 * np.cos(2 * np.pi * frequency * time)
@@ -140,7 +137,7 @@ def test_truncated_record_fails(cubic_run, tmp_path):
 
 
 def test_silent_output_fails():
-    time = nonuniform_time()
+    time = record_time()
     with pytest.raises(rf.MeasureError):
         linearity.two_tone(time, np.zeros_like(time), LOW, HIGH, *WINDOW).im3_dbc()
     with pytest.raises(rf.MeasureError):

@@ -8,13 +8,9 @@ import math
 import numpy as np
 import pytest
 
+from conftest import nonuniform_time
 from elvon import rf, wave
 from elvon.post import Report
-
-
-def nonuniform_time(stop, count, seed=1):
-    steps = np.random.default_rng(seed).uniform(0.2, 1.8, count)
-    return np.concatenate(([0.0], np.cumsum(steps))) * stop / steps.sum()
 
 
 def test_tone_phasor_on_nonuniform_grid():

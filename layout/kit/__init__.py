@@ -1,12 +1,12 @@
 # ---------------------------------------------------------------------------
-# kit.py   SG13G2 PCells, shapes, pins and GDS output
+# __init__.py   SG13G2 PCells, shapes, pins and GDS output
 # ---------------------------------------------------------------------------
 
 import pathlib
 
 import pya
 
-ROOT    = pathlib.Path(__file__).resolve().parent.parent
+ROOT    = pathlib.Path(__file__).resolve().parents[2]
 GDS_DIR = ROOT / "build" / "gds"
 
 # ---------------------------------------------------------------------------
@@ -115,22 +115,3 @@ def write(layout, name):
     layout.write(str(path))
     print(f"wrote {path.relative_to(ROOT)}")
     return path
-
-
-# ---------------------------------------------------------------------------
-# Layout figure
-# ---------------------------------------------------------------------------
-
-def snapshot(gds, png, width=640, height=480):
-    view = pya.LayoutView()
-    view.load_layout(str(gds), "sg13g2", True)
-    view.max_hier()
-    view.zoom_fit()
-    pathlib.Path(png).parent.mkdir(parents=True, exist_ok=True)
-    view.save_image(str(png), width, height)
-    print(f"wrote {png}")
-
-
-# klayout -zz -r layout/kit.py -rd gds=GDS -rd png=PNG
-if "gds" in globals() and "png" in globals():
-    snapshot(globals()["gds"], globals()["png"])

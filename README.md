@@ -114,7 +114,7 @@ The folders hold the following.
 |---|---|
 | cells/ | lna_cg, lna_cascode, lna_follower, lna_bias, the top elvon_lna and inductor_q10 |
 | benches/ | ngspice decks: function, ac, noise, stability, startup, linearity, the block benches and headroom |
-| layout/ | one KLayout script a block and kit.py, their shared basics |
+| layout/ | one KLayout script a block, and kit/ with their shared basics and the snapshot script |
 | elvon/ | measurement package (raw files, gain, S-parameters, K, noise figure, two-tone, crossing table, plots) |
 | signoff/ | elvon.toml, the locked elvon.limits.toml, one configuration a block and the pending list |
 | crossings/ | the crossing configuration that `make crossings` runs |
