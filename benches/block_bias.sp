@@ -25,8 +25,8 @@ CPAD  rfin 0       150f
 
 * stages with their inductors, as in elvon_lna
 XLS   rfin 0       inductor_q10 l={7n * lscale}  q={lq}
-XL1   vdd  ld1     inductor_q10 l={18n * lscale} q={lq}
-XL2   vdd  ld2     inductor_q10 l={4n * lscale}  q={lq}
+XL1   vdd  ld1     inductor_q10 l={26n * lscale} q={lq}
+XL2   vdd  ld2     inductor_q10 l={4.4n * lscale} q={lq}
 XCG   vdd 0 rfin d1 ld1 vb1        lna_cg
 XCAS  vdd 0 d1 d3 ld2 vb2 vb3      lna_cascode
 XFOL  vdd 0 d3 rfout vb4 vg4       lna_follower
@@ -46,7 +46,7 @@ XWB4  vb4  0       cparasitic c=20f
 XWG4  vg4  0       cparasitic c=20f
 
 * The constant-gm loop also has a zero-current state. These are the values
-* of bias_nodeset.inc under this deck's instance names.
+* read off the tt transient of the startup bench, under this deck's names.
 .nodeset v(xdut.ng)=0.44 v(xdut.pg)=0.69 v(xdut.su)=0
 
 * The default truncation tolerance stalls on the ramp of the stage gates.

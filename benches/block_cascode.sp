@@ -20,11 +20,11 @@ CPAD  rfin 0       150f
 
 * stage 1 with its source inductor and load, as in elvon_lna
 XLS   rfin 0       inductor_q10 l={7n * lscale}  q={lq}
-XL1   vdd  ld1     inductor_q10 l={18n * lscale} q={lq}
+XL1   vdd  ld1     inductor_q10 l={26n * lscale} q={lq}
 XCG   vdd 0 rfin d1 ld1 vb1        lna_cg
 
 * stage under test
-XL2   vdd  ld2     inductor_q10 l={4n * lscale}  q={lq}
+XL2   vdd  ld2     inductor_q10 l={4.4n * lscale} q={lq}
 XDUT  vdd 0 d1 d3 ld2 vb2 vb3      lna_cascode
 
 * follower and mixer input
@@ -43,7 +43,7 @@ XWB2  vb2  0       cparasitic c=20f
 XWB3  vb3  0       cparasitic c=20f
 
 * The constant-gm loop also has a zero-current state. These are the values
-* of bias_nodeset.inc under this deck's instance names.
+* read off the tt transient of the startup bench, under this deck's names.
 .nodeset v(xbias.ng)=0.44 v(xbias.pg)=0.69 v(xbias.su)=0
 
 * A dead bias prints the supply current and no peak. A peak at either end

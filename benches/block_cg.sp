@@ -21,11 +21,11 @@ CPAD  rfin 0       150f
 * lscale and lq are corner parameters, so the crossing runs can move the
 * off-core inductors.
 XLS   rfin 0       inductor_q10 l={7n * lscale}  q={lq}
-XL1   vdd  ld1     inductor_q10 l={18n * lscale} q={lq}
+XL1   vdd  ld1     inductor_q10 l={26n * lscale} q={lq}
 XDUT  vdd 0 rfin d1 ld1 vb1        lna_cg
 
 * next stage, as in elvon_lna
-XL2   vdd  ld2     inductor_q10 l={4n * lscale}  q={lq}
+XL2   vdd  ld2     inductor_q10 l={4.4n * lscale} q={lq}
 XCAS  vdd 0 d1 d3 ld2 vb2 vb3      lna_cascode
 
 * bias
@@ -38,7 +38,7 @@ XWLD1 ld1  0       cparasitic c=10f
 XWB1  vb1  0       cparasitic c=20f
 
 * The constant-gm loop also has a zero-current state. These are the values
-* of bias_nodeset.inc under this deck's instance names.
+* read off the tt transient of the startup bench, under this deck's names.
 .nodeset v(xbias.ng)=0.44 v(xbias.pg)=0.69 v(xbias.su)=0
 
 * A dead bias prints the supply current and no S11.

@@ -20,8 +20,8 @@ CPAD  rfin 0       150f
 
 * stages 1 and 2 with their inductors, as in elvon_lna
 XLS   rfin 0       inductor_q10 l={7n * lscale}  q={lq}
-XL1   vdd  ld1     inductor_q10 l={18n * lscale} q={lq}
-XL2   vdd  ld2     inductor_q10 l={4n * lscale}  q={lq}
+XL1   vdd  ld1     inductor_q10 l={26n * lscale} q={lq}
+XL2   vdd  ld2     inductor_q10 l={4.4n * lscale} q={lq}
 XCG   vdd 0 rfin d1 ld1 vb1        lna_cg
 XCAS  vdd 0 d1 d3 ld2 vb2 vb3      lna_cascode
 
@@ -42,7 +42,7 @@ XWB4  vb4   0      cparasitic c=20f
 XWG4  vg4   0      cparasitic c=20f
 
 * The constant-gm loop also has a zero-current state. These are the values
-* of bias_nodeset.inc under this deck's instance names.
+* read off the tt transient of the startup bench, under this deck's names.
 .nodeset v(xbias.ng)=0.44 v(xbias.pg)=0.69 v(xbias.su)=0
 
 * A dead bias prints the supply current and no gain.

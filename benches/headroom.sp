@@ -8,6 +8,7 @@ ELVON headroom: saturation margin of every stage device, schematic only
 * sign-off configuration reads it.
 
 .include ../cells/inductor_q10.spice
+.include ../cells/elvon_core.spice
 .include ../cells/elvon_lna.spice
 
 * supply and power-down
@@ -25,19 +26,22 @@ XDUT  vdd 0 rfin rfout pd elvon_lna
 XCL   rfout 0   cap_cmim w=10u l=10u
 XRL   rfout 0 0 rppd w=0.5u l=3.6u b=0
 
-.include bias_nodeset.inc
+* The constant-gm loop also has a zero-current state, so its nodes start
+* near the working one. The line stays in the deck, where signoff renames
+* the nodes for the flat extracted core.
+.nodeset v(xdut.xcore.xbias.ng)=0.44 v(xdut.xcore.xbias.pg)=0.69 v(xdut.xcore.xbias.su)=0
 
 .control
 op
 write op.raw vdd#branch
-let m1_margin_mv = 1e3 * (@n.xdut.xcg.xm1a.nsg13_lv_nmos[vds] - @n.xdut.xcg.xm1a.nsg13_lv_nmos[vdss])
-let m2_margin_mv = 1e3 * (@n.xdut.xcas.xm2a.nsg13_lv_nmos[vds] - @n.xdut.xcas.xm2a.nsg13_lv_nmos[vdss])
-let m3_margin_mv = 1e3 * (@n.xdut.xcas.xm3a.nsg13_lv_nmos[vds] - @n.xdut.xcas.xm3a.nsg13_lv_nmos[vdss])
-let m4_margin_mv = 1e3 * (@n.xdut.xfol.xm4a.nsg13_lv_nmos[vds] - @n.xdut.xfol.xm4a.nsg13_lv_nmos[vdss])
-let m5_margin_mv = 1e3 * (@n.xdut.xfol.xm5a.nsg13_lv_nmos[vds] - @n.xdut.xfol.xm5a.nsg13_lv_nmos[vdss])
-let vb3_drop_mv = 1e3 * (v(vdd) - v(xdut.vb3))
-let s3_v = v(xdut.xcas.s3)
-let d3_v = v(xdut.d3)
+let m1_margin_mv = 1e3 * (@n.xdut.xcore.xcg.xm1a.nsg13_lv_nmos[vds] - @n.xdut.xcore.xcg.xm1a.nsg13_lv_nmos[vdss])
+let m2_margin_mv = 1e3 * (@n.xdut.xcore.xcas.xm2a.nsg13_lv_nmos[vds] - @n.xdut.xcore.xcas.xm2a.nsg13_lv_nmos[vdss])
+let m3_margin_mv = 1e3 * (@n.xdut.xcore.xcas.xm3a.nsg13_lv_nmos[vds] - @n.xdut.xcore.xcas.xm3a.nsg13_lv_nmos[vdss])
+let m4_margin_mv = 1e3 * (@n.xdut.xcore.xfol.xm4a.nsg13_lv_nmos[vds] - @n.xdut.xcore.xfol.xm4a.nsg13_lv_nmos[vdss])
+let m5_margin_mv = 1e3 * (@n.xdut.xcore.xfol.xm5a.nsg13_lv_nmos[vds] - @n.xdut.xcore.xfol.xm5a.nsg13_lv_nmos[vdss])
+let vb3_drop_mv = 1e3 * (v(vdd) - v(xdut.xcore.vb3))
+let s3_v = v(xdut.xcore.xcas.s3)
+let d3_v = v(xdut.xcore.d3)
 let rfout_v = v(rfout)
 print m1_margin_mv m2_margin_mv m3_margin_mv m4_margin_mv m5_margin_mv vb3_drop_mv s3_v d3_v rfout_v
 .endc

@@ -4,6 +4,7 @@ ELVON startup: supply ramp, power-down and release of the bias
 * ---------------------------------------------------------------------------
 
 .include ../cells/inductor_q10.spice
+.include ../cells/elvon_core.spice
 .include ../cells/elvon_lna.spice
 
 * supply ramp of 100 us; PD pulse from 150 to 200 us

@@ -133,6 +133,8 @@ Three attempts were run at this crossing and at tt, ss_hot_low and ss_cold_low (
 
 M2 at a lower density (18 instead of 21 uA/um) reaches -9.46 dBm at the crossing, but gives -11.37 dBm and a least gain of 13.81 dB at ss_cold_low, so it moves the miss to the cold corner. The crossing stands in signoff/pending with the figure of the circuit as kept. A bias for stage 2 that holds M2's overdrive rather than its transconductance would keep it at its IM3 minimum over temperature and resistor spread.
 
+After the core was drawn and L1 and L2 retuned (sections 15 and 16), ``make crossings`` gave -11.51 dBm at this crossing and -10.37 dBm at ff, -40 C, 1.32 V with res and cap wcs, while the cascode peak at ff_cold_high with the inductors at 0.9 times came back inside its row (5.60 GHz). The retune that lifts the slow locked corners lowers both crossings, so both stand in signoff/pending.
+
 12 Start-up proof of the bias
 =============================
 
@@ -221,3 +223,248 @@ The four blocks are drawn and every row of signoff/elvon.toml runs on their extr
      - 8.39, 10.06
 
 The extracted capacitance on D1 and D3 moves the stagger down. With XCT at 7 um squares, the stage-2 peak fell from 5.25 to 5.15 GHz at tt and to 4.90 GHz at ss_cold_low, and the least gain there fell from 14.98 dB on the schematic to 14.57 dB, 0.57 dB over the row gain_floor. XCT was cut to 6.5 um squares in the schematic and the layout script, which puts the extracted peak back at 5.25 GHz at tt and 5.0 GHz at ss_cold_low, and the least gain at ss_cold_low at 14.92 dB. The lower NF of the extraction comes from M1's gate resistance. Each drawn finger is simulated on its own, so the kit's fixed outer gate resistance is shared by 32 fingers instead of 8 instances. The wire estimates of elvon_lna stay until the assembled core is extracted.
+
+15 Assembled core
+=================
+
+layout/elvon_core.py places the four drawn blocks and draws the wires between them. The signal chain is one column, with lna_cascode over the drain of lna_cg and the follower turned over above it, so D1 is a TopMetal1 strip 5 um wide and about 10 um long from the R1 plate of lna_cg to the top plate of XCC, and D3 a TopMetal1 bridge of about 10.5 by 2.6 um from XCT to the follower's input. The five bias lines run on TopMetal2, 2 um wide, and none crosses D1 or D3. They are matched in metal and width only (73.5 to 157 um long), which is enough because they carry no DC current and each ends in picofarads of decoupling. The core is 203.3 by 226.1 um. signoff/elvon_core.toml gives zero DRC errors, an LVS match of 97 devices and 7 ports, and row core_gain (the least gain with the inductor models) of 15.85 dB at ss_cold_low, its worst corner, with L1 at 18 nH and L2 at 4 nH (16.71 dB with the retuned inductors of section 16).
+
+The table compares the wire capacitance of each net between the blocks with the estimate that elvon_lna carried until now. Each figure sums every extracted capacitor on the net, couplings counted in full, in the core's extraction less the same nets in the four blocks' own extractions.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Core (fF)
+     - Blocks (fF)
+     - Wire (fF)
+     - Estimate (fF)
+   * - RFIN
+     - 19.35
+     - 14.14
+     - 5.21
+     - 10
+   * - D1
+     - 23.29
+     - 21.86
+     - 1.43
+     - 20
+   * - D3
+     - 21.46
+     - 21.12
+     - 0.34
+     - 15
+   * - RFOUT
+     - 39.34
+     - 35.88
+     - 3.46
+     - 10
+   * - LD1
+     - 10.24
+     - 1.76
+     - 8.48
+     - 10
+   * - LD2
+     - 8.55
+     - 1.77
+     - 6.78
+     - 10
+   * - VB1
+     - 88.88
+     - 77.67
+     - 11.20
+     - 20
+   * - VB2
+     - 71.19
+     - 54.72
+     - 16.47
+     - 20
+   * - VB3
+     - 81.32
+     - 63.40
+     - 17.92
+     - 20
+   * - VB4
+     - 82.59
+     - 61.44
+     - 21.15
+     - 20
+   * - VG4
+     - 31.71
+     - 10.57
+     - 21.14
+     - 20
+
+The estimates on D1 and D3 were planned for routes between blocks placed apart. Abutting the blocks left 1.4 and 0.3 fF, so the stagger moved up and the gain at 4 GHz rose by some 2 dB, which section 16 takes back.
+
+16 Linearity on the assembled core
+==================================
+
+With the estimates gone and every row on the extracted core, the linearity bench gave an IIP3 of -10.86 dBm at ss_cold_low and -10.06 dBm at ss_hot_low, against the -10 dBm of row iip3_transistors (-9.13 and -8.89 dBm with the estimates). Less capacitance on D1 moved the stage-1 peak up, so the tone at 4 GHz reached M2 about 2 dB larger and the IM3 at D1 rose from -62.5 to -58.4 dBc at ss_cold_low. At ss_hot_low the follower makes most of the IM3 (-55.2 dBc at D3, -49.9 dBc at RFOUT), and it grows with the swing on D3.
+
+The three off-core inductors were retuned instead of a block, because they are not drawn and the gain stood 1.85 dB over row gain_floor. Each attempt below ran the linearity bench on the extracted core (``signoff sim signoff/elvon.toml linearity`` in a copy of the project with the changed elvon_lna), first at ss_cold_low alone and then at the four corners for the promising ones. The figures are IIP3 in dBm, and a dash marks a corner not run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 11 11 11 11 38
+
+   * - L1, L2 (nH)
+     - tt
+     - ss_hot_low
+     - ss_cold_low
+     - ff_cold_high
+     - Why it missed
+   * - 18, 4 (as drawn)
+     - -7.14
+     - -10.06
+     - -10.86
+     - -9.31
+     - Stage 1 tuned too high on the drawn wires.
+   * - 20, 4
+     -
+     -
+     - -10.62
+     -
+     - A lower stage-1 peak takes 0.6 dB off the IM3 at D1, not enough.
+   * - 22, 4
+     -
+     -
+     - -10.37
+     -
+     - As above.
+   * - 20, 3.6
+     -
+     -
+     - -10.84
+     -
+     - A higher stage-2 peak makes the IM3 at D3 worse, not better.
+   * - 22, 4.4
+     - -6.13
+     - -9.88
+     - -10.02
+     - -8.57
+     - A larger L2 lowers the IM3 at D3, because the cascode's output compression offsets more of M2's expansion. Still 0.02 dB short at ss_cold_low.
+   * - 24, 4
+     -
+     -
+     - -10.11
+     -
+     - Short at ss_cold_low.
+   * - 20, 4.4
+     -
+     -
+     - -10.29
+     -
+     - Short at ss_cold_low.
+   * - 24, 4.8
+     - -4.95
+     - -10.11
+     - -9.29
+     - -7.77
+     - The higher gain drives the follower harder, so ss_hot_low misses.
+   * - 22, 4.8
+     -
+     -
+     - -9.56
+     -
+     - Met at ss_cold_low; 24, 4.8 was run at every corner in its place.
+   * - 18, 4.8
+     - -5.64
+     - -10.77
+     - -10.10
+     - -8.28
+     - Both slow corners miss.
+   * - 20, 4.8
+     - -5.43
+     - -10.56
+     - -9.84
+     - -8.13
+     - ss_hot_low misses.
+   * - 23, 4.6
+     - -5.60
+     - -9.98
+     - -9.67
+     - -8.20
+     - Met with 0.02 dB at ss_hot_low, too thin.
+   * - 24, 4.4
+     - -5.91
+     - -9.66
+     - -9.76
+     - -8.38
+     - Met with 0.24 dB.
+   * - 26, 4.4
+     - -5.70
+     - -9.45
+     - -9.52
+     - -8.19
+     - Kept, see below.
+
+L1 at 26 nH puts the stage-1 peak lower in the band, which lowers the swing at D1 and D3 at 4 GHz, and L2 at 4.4 nH keeps the cascode's offset of M2's expansion. The rows of the other benches with these values are given in section 17.
+
+
+17 Rows with the retuned inductors
+==================================
+
+With L1 at 26 nH and L2 at 4.4 nH every row of signoff/elvon.toml holds at the four corners on the extracted core (runs of ``make figures``). The table compares the worst corner of each with the extracted blocks and their estimates before the core was drawn (L1 18 nH, L2 4 nH).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Extracted blocks with estimates
+     - Extracted core, retuned
+     - Worst corner now
+   * - gain (dB)
+     - 14.92
+     - 16.71
+     - ss_cold_low
+   * - ripple (dB)
+     - 1.69
+     - 1.80
+     - ff_cold_high
+   * - s11 (dB)
+     - -13.05
+     - -13.29
+     - ff_cold_high
+   * - noise_figure (dB)
+     - 4.79
+     - 4.47
+     - ss_hot_low
+   * - rollett_k
+     - 801
+     - 585
+     - ff_cold_high
+   * - delta
+     - 0.405
+     - 0.399
+     - ss_cold_low
+   * - gain_mismatch, least sample (dB)
+     - 16.41
+     - 17.69
+     - ss_hot_low
+   * - iip3_transistors (dBm)
+     - -9.13
+     - -9.52
+     - ss_cold_low
+   * - power at tt (mW)
+     - 10.06
+     - 10.02
+     - tt
+
+The larger L1 adds 9.6 ohm of DC resistance (1.2 ohm/nH) to the path of the input stage's 4 mA, which lowers D1 by about 38 mV. The stage-1 peak now sits at 2.75 GHz at tt, below the band, and the stage-2 peak at 5.3 GHz, so the product is flat with 1.23 dB of ripple at tt. The crossing runs of doc/crossings.rst were made again with these values (section 11 and signoff/pending give their misses).
+
+18 Model failures
+=================
+
+The model bench and its fit met the failures below on the way. Each is fixed in elvon/fit.py, elvon/model.py or the model's decks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Failure
+     - Cause and fix
+   * - A stage response tuned high (4 nH) fitted with 18 nH held as its inductor failed with an rms error of 0.48, although the same response scaled in impedance fits exactly.
+     - The least-squares columns (1, j omega, 1/(r + j omega l)) differ by some 13 decades, and numpy's lstsq cut off the inductor column as singular. Each column is now scaled to unit norm before the solve. tests/test_fit.py holds the case.
+   * - The model's peak gain stood 1.11 dB over elvon_lna's at tt, and its IIP3 1.71 dB under (run of the model bench on the four block extractions, before the core was drawn).
+     - The block runs had no wires between the blocks, while elvon_lna still carried its estimates (20 fF on D1, 15 fF on D3). The model followed the block chain within 0.11 dB of IIP3. With the core drawn, the block runs carry the wire capacitance from the core's extraction, and elvon_lna has no estimate, so the two see the same circuit (peak error 0.05 dB and IIP3 difference 0.02 dB at tt).

@@ -130,7 +130,7 @@ The first cut was read as a netlist and measured with ngspice runs outside the p
 4 Review of the plan for corners and layout
 ===========================================
 
-A reviewer who had no part in the plan worked cases through it. Two of its findings bear on this stage of the work.
+A reviewer who had no part in the plan worked cases through it. P1 and P3 bear on the corners and the block layouts, and P2, P4 and P5 on the model and the assembled core.
 
 .. list-table::
    :header-rows: 1
@@ -151,6 +151,21 @@ A reviewer who had no part in the plan worked cases through it. Two of its findi
      - serious
      - Device quantities are read only by the headroom bench, which belongs to the crossing configuration and runs with ``--schematic``. The benches of signoff/elvon.toml read node voltages only.
      - ``make crossings``.
+   * - P2 a refitted model follows a slipped block
+     - The model bench refits every block run, so a slipped block gives a slipped model that still agrees with the transistors. With XCC of lna_cascode drawn 2.6 um square (about 10 fF in place of 1.0 pF) the model bench at tt (L1 at 18 nH and L2 at 4 nH, before the retune) gives a peak_error_db of 0.43 dB, inside row model_agreement, while the model's least gain falls to 2.70 dB.
+     - serious
+     - Row model_gain of the project's own holds the model's least gain at 11 dB or more at every corner, and the model's planted fault (XCC at a tenth of its side, in the schematic and the layout script alike) is aimed at it.
+     - Row model_gain and fault coupling_cap_tenth of signoff/elvon.toml, run in ``.ci/run``.
+   * - P4 wire estimates and the assembled core
+     - Estimates placed inside elvon_core are ideal elements, which LVS refuses. Left in elvon_lna once the core is extracted, they load D1 and D3 twice, which costs 1.0 to 1.7 dB of least gain and lifts the ripple from 1.65 to 2.50 dB at ss_cold_low.
+     - serious
+     - cells/elvon_core.spice holds the four blocks and nothing else, and elvon_lna is elvon_core with the three inductor models. signoff/elvon.toml lists elvon_core, so every row runs on the extracted core, and the estimates are gone. The drawn wires on D1 and D3 come to 1.4 and 0.3 fF against estimates of 20 and 15 fF (design notes, section 15).
+     - signoff/elvon_core.toml (DRC, LVS and row core_gain), and every row of signoff/elvon.toml on the extracted core.
+   * - P5 a model more linear than the circuit
+     - A model whose only cubic term sits in stage 1 gives an IIP3 near -0.5 dBm against the transistors' -12.7 dBm of the first cut, because the IM3 comes from the cascode stage, so the stretch row would print as met.
+     - serious
+     - Each stage of the model has its own cubic, fitted from that stage's own IM3 in the block two-tone run, and row model_iip3 of the project's own holds the size of the model's IIP3 less the transistors' (both from the model bench's own two-tone runs) to 1 dB at every corner.
+     - Row model_iip3 of signoff/elvon.toml, and the cubic case of tests/test_fit.py.
 
 5 Review of the change
 ======================

@@ -58,7 +58,7 @@ TONE_WINDOW     = (TONE_STOP - 10e-9, TONE_STOP)
 TWO_TONE_LOW     = 3.95e9
 TWO_TONE_HIGH    = 4.05e9
 TWO_TONE_WINDOW  = (10e-9, 30e-9)
-TWO_TONE_NODES   = {"d1": "v(xdut.d1)", "d3": "v(xdut.d3)", "rfout": "v(rfout)"}
+TWO_TONE_NODES   = {"d1": ".d1", "d3": ".d3", "rfout": "v(rfout)"}
 
 
 class CheckFailed(Exception):
@@ -111,6 +111,18 @@ class Report:
 def _one_line(error):
     text = " ".join(str(error).split())
     return text or type(error).__name__
+
+
+def inner_node(data, node):
+    """The one node voltage in data whose path ends in node (.d1 for D1).
+
+    D1 and D3 sit one or two instances down, as xdut.d1 or xdut.xcore.d1,
+    depending on the top level that the deck holds.
+    """
+    names = sorted(name for name in data if name.startswith("v(") and name.endswith(f"{node})"))
+    if len(names) != 1:
+        raise rf.MeasureError(f"expected one vector ending in {node}), found {', '.join(names) or 'none'}")
+    return names[0]
 
 
 class RunFolder:
@@ -208,9 +220,10 @@ def bench_ac(report, folder):
         return np.max(gain)
 
     def stage_peak(node_in, node_out):
-        data = folder.load("ac.raw", ["frequency", node_in, node_out])
+        data = folder.load("ac.raw", ["frequency", "v(rfin)"])
         frequency = data["frequency"]
-        gain = rf.db20(data[node_out] / data[node_in])
+        node_in = node_in if node_in in data else inner_node(data, node_in)
+        gain = rf.db20(data[inner_node(data, node_out)] / data[node_in])
         return rf.band_extremum(frequency, gain, frequency[0], frequency[-1], "max")[1] / 1e9
 
     report.figure("gain_min_db", lambda: gain_extremum("min"))
@@ -219,8 +232,8 @@ def bench_ac(report, folder):
     report.figure("gain_4g_db", gain_center)
     report.figure("s11_max_db", reflection_max)
     report.figure("peak_gain_db", peak_gain)
-    report.figure("stage1_peak_ghz", lambda: stage_peak("v(rfin)", "v(xdut.d1)"))
-    report.figure("stage2_peak_ghz", lambda: stage_peak("v(xdut.d1)", "v(xdut.d3)"))
+    report.figure("stage1_peak_ghz", lambda: stage_peak("v(rfin)", ".d1"))
+    report.figure("stage2_peak_ghz", lambda: stage_peak(".d1", ".d3"))
     _operating_point(report, folder)
 
 
@@ -358,7 +371,8 @@ def bench_linearity(report, folder):
 
     def node(vector):
         if vector not in fits:
-            data = folder.load("lin.raw", ["time", vector])
+            data = folder.load("lin.raw", ["time"])
+            vector = vector if vector.startswith("v(") else inner_node(data, vector)
             fits[vector] = linearity.two_tone(
                 data["time"], np.real(data[vector]),
                 TWO_TONE_LOW, TWO_TONE_HIGH, *TWO_TONE_WINDOW,

@@ -1,0 +1,38 @@
+ELVON model: two-tone run of the whole LNA, for the comparison
+* ---------------------------------------------------------------------------
+* lna_tone.sp   IIP3 of the whole LNA at 4 GHz
+* ---------------------------------------------------------------------------
+
+.include header.spice
+.include cells.spice
+.include inductor_q10.spice
+.include elvon_lna.spice
+
+* supply and power-down
+VDD   vdd 0 {vdd}
+VPD   pd  0 0
+
+* two tones, -35 dBm available from 50 ohm each
+VS1   vs   mid  dc 0 sin(0 11.247m 3.95e9)
+VS2   mid  0    dc 0 sin(0 11.247m 4.05e9)
+RS    vs   port 50
+CBLK  port rfin 10n
+CPAD  rfin 0    150f
+
+XDUT  vdd 0 rfin rfout pd elvon_lna
+
+* mixer input
+XCL   rfout 0   cap_cmim w=10u l=10u
+XRL   rfout 0 0 rppd w=0.5u l=3.6u b=0
+
+.include nodeset.spice
+
+.control
+op
+write lna_tone_op.raw vdd#branch
+save v(vs) v(rfout)
+tran 2p 30n
+write lna_tone.raw v(vs) v(rfout)
+.endc
+
+.end

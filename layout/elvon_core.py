@@ -1,0 +1,213 @@
+# ---------------------------------------------------------------------------
+# elvon_core.py   assembled core of the four drawn blocks
+# ---------------------------------------------------------------------------
+
+import pathlib
+import sys
+
+import pya
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import kit
+
+# ---------------------------------------------------------------------------
+# Floor plan (um)
+# ---------------------------------------------------------------------------
+
+# The signal chain is stacked in one column, with lna_cascode over the drain
+# of lna_cg. lna_follower is turned by 180 degrees, so its coupling
+# capacitor sits between the cascode's two decoupling columns, next to XCT.
+CAS_X       = -3.06     # XCC centred over R1
+CAS_Y       = 44.5
+FOL_X       = 26.0
+FOL_Y       = 90.9
+BIAS_X      = 61.0
+BIAS_Y      = 39.4
+
+LINE_W      = 2.0       # bias lines on TopMetal2
+SUPPLY_W    = 3.0
+TRUNK_X     = 56.76     # VDD trunk, flush with the cg's VDD plates
+PIN         = 2.0       # depth of an edge pin
+
+layout, top = kit.new_layout("elvon_core")
+
+
+def block(name, x, y, rotation=0):
+    """Copy a built block into a cell of its name and place it; return the placement."""
+    source = pya.Layout()
+    source.read(str(kit.GDS_DIR / f"{name}.gds"))
+    cell = layout.create_cell(name)
+    cell.copy_tree(source.cell(name))
+    trans = pya.DCplxTrans(1.0, rotation, False, x, y)
+    top.insert(pya.DCellInstArray(cell.cell_index(), trans))
+    return trans
+
+
+def at(trans, x, y):
+    point = trans * pya.DPoint(x, y)
+    return point.x, point.y
+
+
+def stack(x, y, bottom, top_layer):
+    kit.place(top, "via_stack", {"b_layer": bottom, "t_layer": top_layer,
+                                 "vn_columns": 2, "vn_rows": 2}, x, y)
+
+
+def via(name, x, y):
+    kit.rect(top, name, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
+def line(points, width=LINE_W):
+    """TopMetal2 through the points, with square corners."""
+    half = width / 2
+    for (x1, y1), (x2, y2) in zip(points, points[1:]):
+        kit.rect(top, "TopMetal2", min(x1, x2) - half, min(y1, y2) - half,
+                 max(x1, x2) + half, max(y1, y2) + half)
+
+
+# ---------------------------------------------------------------------------
+# Blocks
+# ---------------------------------------------------------------------------
+
+cg = block("lna_cg", 0, 0)
+cas = block("lna_cascode", CAS_X, CAS_Y)
+fol = block("lna_follower", FOL_X, FOL_Y, rotation=180)
+bias = block("lna_bias", BIAS_X, BIAS_Y)
+
+edge = top.dbbox()
+
+# ---------------------------------------------------------------------------
+# D1: R1 plate of lna_cg up to the top plate of XCC
+# ---------------------------------------------------------------------------
+
+d1_x, _ = at(cg, 8.31, 0)
+stack(d1_x, 3.4, "Metal2", "TopMetal1")
+_, xcc_bottom = at(cas, 0, -33.0)
+kit.rect(top, "TopMetal1", d1_x - 2.5, 2.58, d1_x + 2.5, xcc_bottom + 1.0)
+
+# ---------------------------------------------------------------------------
+# D3: top plate of XCT to the follower's IN tab
+# ---------------------------------------------------------------------------
+
+tab_x, tab_y = at(fol, 18.97, 33.5)
+xct_x, xct_top = at(cas, 18.47, 13.0)
+kit.rect(top, "TopMetal1", tab_x, xct_top - 1.64, xct_x + 2.1, tab_y + 1.1)
+
+# ---------------------------------------------------------------------------
+# RFIN, LD1, LD2 and RFOUT to the left edge
+# ---------------------------------------------------------------------------
+
+# RFIN from the IN bus of lna_cg
+stack(-3.2, 0.5, "Metal2", "TopMetal1")
+kit.rect(top, "TopMetal1", edge.left, -1.0, -2.38, 2.0)
+
+# LD1 from the top end of R1, with the vias of its D1 end
+r1_x, r1_y = at(cg, 3.31, 8.39)
+kit.rect(top, "Metal2", -4.3, r1_y - 0.5, r1_x + 10.0, r1_y + 0.5)
+for i in range(24):
+    via("Via1", r1_x + 0.4 + 0.41 * i, r1_y)
+stack(-3.5, r1_y, "Metal2", "TopMetal1")
+kit.rect(top, "TopMetal1", edge.left, r1_y - 1.2, -2.68, r1_y + 1.2)
+
+# LD2 from the top end of R2, under the cascode's VB2 column
+r2_x, r2_y = at(cas, 6.37, 9.38)
+kit.rect(top, "Metal2", edge.left, r2_y - 0.6, r2_x + 10.0, r2_y + 0.6)
+for i in range(24):
+    via("Via1", r2_x + 0.4 + 0.41 * i, r2_y)
+
+# RFOUT from the follower's OUT bus
+out_x, out_y = at(fol, 37.44, 1.525)
+kit.rect(top, "Metal2", out_x - 1.8, out_y - 0.375, out_x + 0.2, out_y + 0.375)
+stack(out_x - 0.96, out_y, "Metal2", "TopMetal1")
+kit.rect(top, "TopMetal1", edge.left, out_y - 1.35, out_x - 0.14, out_y + 1.35)
+
+# ---------------------------------------------------------------------------
+# VSS: capacitor bottom plates joined on Metal5
+# ---------------------------------------------------------------------------
+
+# lna_cg to the cascode's VB2 column, along the left edge
+_, cas_bottom = at(cas, 0, -34.0)
+kit.rect(top, "Metal5", edge.left, -5.6, edge.left + 4.36, cas_bottom + 0.2)
+
+# lna_cg to the lower row of the bias block
+_, bias_bottom = at(bias, 0, -42.8)
+kit.rect(top, "Metal5", BIAS_X + 2.0, -5.6, BIAS_X + 37.0, bias_bottom + 0.2)
+
+# bias block to the cascode's VB3 column
+kit.rect(top, "Metal5", 54.5, 20.0, BIAS_X, 30.0)
+
+# follower ring to the cascode's VB3 column
+ring_x, ring_y = at(fol, 0.0, 8.1)
+stack(ring_x, ring_y, "Metal1", "Metal5")
+_, cas_top = at(cas, 0, 29.2)
+kit.rect(top, "Metal5", ring_x - 1.5, cas_top - 0.5, ring_x + 1.5, ring_y + 0.3)
+
+# ---------------------------------------------------------------------------
+# VDD: TopMetal1 trunk from the cg's VDD plates to the top edge
+# ---------------------------------------------------------------------------
+
+kit.rect(top, "TopMetal1", TRUNK_X, -10.0, TRUNK_X + SUPPLY_W, edge.top)
+
+# PMOS rail of the bias block
+rail_x, rail_y = at(bias, 4.0, 24.38)
+stack(rail_x, rail_y, "Metal1", "TopMetal1")
+kit.rect(top, "TopMetal1", TRUNK_X, rail_y - 1.58, rail_x + 0.95, rail_y + 1.42)
+
+# VDD bus of the follower
+vdd_x, vdd_y = at(fol, -4.5, 4.125)
+kit.rect(top, "Metal2", vdd_x, vdd_y - 0.375, vdd_x + 1.7, vdd_y + 0.375)
+stack(vdd_x + 0.9, vdd_y, "Metal2", "TopMetal1")
+kit.rect(top, "TopMetal1", vdd_x + 0.08, vdd_y - 1.4, TRUNK_X + SUPPLY_W, vdd_y + 1.4)
+
+# The cascode has no device on VDD. Its pad is tied to the far end of the
+# follower's VDD bus on Metal3, which keeps clear of the follower's gate
+# plate (G4B).
+pad_x, pad_y = at(cas, 2.0, 6.8)
+bus_x, bus_y = at(fol, 28.81, 4.125)
+via("Via2", pad_x, pad_y)
+kit.rect(top, "Metal3", bus_x - 0.75, pad_y - 0.35, pad_x + 0.5, pad_y + 0.35)
+kit.rect(top, "Metal3", bus_x - 0.75, pad_y - 0.35, bus_x + 0.25, bus_y + 0.375)
+via("Via2", bus_x, bus_y)
+
+# ---------------------------------------------------------------------------
+# Bias lines: TopMetal2 from the filter capacitors of lna_bias
+# ---------------------------------------------------------------------------
+
+# All five lines have one width on one metal, and none runs over D1 or D3.
+# Each ends on a TopMetal1 capacitor plate except VG4, which lands on the
+# far end of the follower's XRB.
+vb1 = [at(bias, 43.5, -32.4), (104.5, -13.0), (51.0, -13.0)]
+vb2 = [at(bias, 1.5, 65.6), (-14.0, 105.0), (-14.0, 70.5)]
+vb3 = [at(bias, 43.5, 30.6), (53.0, 70.0)]
+vb4 = [at(bias, 1.5, -9.4), (40.0, 30.0), (40.0, 99.5), (22.9, 99.5)]
+vg4 = [at(bias, 77.5, -19.4), (35.0, 20.0), (35.0, 61.12), at(fol, 3.75, 29.78)]
+
+for points in (vb1, vb2, vb3, vb4, vg4):
+    line(points)
+for points in (vb1, vb2, vb3, vb4):
+    stack(*points[0], "TopMetal1", "TopMetal2")
+    stack(*points[-1], "TopMetal1", "TopMetal2")
+stack(*vg4[0], "TopMetal1", "TopMetal2")
+stack(*vg4[-1], "Metal1", "TopMetal2")
+
+# ---------------------------------------------------------------------------
+# PD: its channel track carried on to the right edge
+# ---------------------------------------------------------------------------
+
+pd_x, pd_y = at(bias, 0.7, 14.0)
+kit.rect(top, "Metal3", pd_x, pd_y - 0.15, edge.right, pd_y + 0.15)
+
+# ---------------------------------------------------------------------------
+# Ports
+# ---------------------------------------------------------------------------
+
+left = edge.left
+kit.pin(top, "TopMetal1", "RFIN", left, -1.0, left + PIN, 2.0)
+kit.pin(top, "Metal5", "VSS", left, 3.5, left + PIN, 5.5)
+kit.pin(top, "TopMetal1", "LD1", left, r1_y - 1.2, left + PIN, r1_y + 1.2)
+kit.pin(top, "Metal2", "LD2", left, r2_y - 0.6, left + PIN, r2_y + 0.6)
+kit.pin(top, "TopMetal1", "RFOUT", left, out_y - 1.35, left + PIN, out_y + 1.35)
+kit.pin(top, "TopMetal1", "VDD", TRUNK_X, edge.top - PIN, TRUNK_X + SUPPLY_W, edge.top)
+kit.pin(top, "Metal3", "PD", edge.right - PIN, pd_y - 0.15, edge.right, pd_y + 0.15)
+
+kit.write(layout, "elvon_core")
