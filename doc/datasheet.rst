@@ -161,13 +161,15 @@ model/elvon_lna.va is one Verilog-A module for OpenVAF with the ports rfin and r
 
    x + \tau \frac{dx}{dt} = v
 
-   i_\mathrm{out} = -g_m \, f_a(x) - \frac{d}{dt} \left[ \frac{g_m b}{\omega_\mathrm{fit}} \, h(x) \right]
+   i_\mathrm{out} = -g_m \, f(x) - \frac{d}{dt} \left[ \frac{g_m b}{\omega_\mathrm{fit}} \, h(x) \right]
 
-   f_a(x) = \begin{cases} x_l \tanh(x / x_l), \; x_l = 1/\sqrt{-3a} & a < 0 \\ (x + a x^3) / \sqrt{1 + a^2 x^4} & a \ge 0 \end{cases}
+   f(x) = s \tanh\left( \frac{p(x)}{s} \right), \quad a_i = a + \frac{1}{3 s^2}
+
+   p(x) = \begin{cases} x_l \tanh(x / x_l), \; x_l = 1/\sqrt{-3 a_i} & a_i < 0 \\ (x + a_i x^3) / \sqrt{1 + a_i^2 x^4} & a_i \ge 0 \end{cases}
 
    h(x) = \left[ x_c \tanh(x / x_c) \right]^3, \quad x_c = 1/\sqrt{3 \sqrt{a^2 + b^2}}
 
-so that for a small signal each stage's current is gm (x + (a + jb) x^3) at the fitting frequency of 4 GHz: a is the conductive and b the reactive part of the stage's cubic. The compressive form limits a stage whose cubic is negative, and the expansive form returns to the small-signal gain at large drive instead of growing without bound.
+so that for a small signal each stage's current is gm (x + (a + jb) x^3) at the fitting frequency of 4 GHz: a is the conductive and b the reactive part of the stage's cubic. The outer tanh saturates the stage at s, and the inner part p carries the cubic less what the outer tanh adds, so the whole keeps the fitted cubic. An expanding inner part returns to the small-signal slope at large drive instead of growing without bound.
 
 The loads of stage 1 (D1) and stage 2 (D3) are each a conductance g and capacitance c in parallel with the stage inductor l in series with its resistance r. The follower drives its own go and co at RFOUT, and the mixer input is outside the model. The input is the admittance gin + j omega cin in parallel with a branch rls + j omega lin (Ls and its loss), less gds1 times V(D1) (the input device's output conductance, which joins RFIN to D1). White noise currents nin, nd1, nd3 and nout are injected at RFIN, D1, D3 and RFOUT.
 
@@ -178,6 +180,7 @@ The model bench (``signoff sim signoff/elvon.toml model``, and in CI every ``sig
 
 - The small-signal run drives the four blocks in a chain with their real neighbours as loads, and senses the input current and each node. Each stage's gain from its input node to its output node is fitted from 2 to 7 GHz to gm / (1 + j omega tau) over its load, with l held at the drawn inductor value (the gain alone fixes only the ratios of the load). The input admittance gives gin, cin, rls, lin and gds1. The follower's gain, its output admittance (from a test current into RFOUT with the source off) and the load's own admittance give gm3, tau3, go3 and co3.
 - The two-tone run (3.95 and 4.05 GHz, -35 dBm each) gives the tones and IM3 sidebands at every node. Each stage's cubic a + jb is the IM3 that the stage adds, after the IM3 at its input is passed on linearly, referred to its internal node. The IM3 of the first cut is made in the cascode stage and the follower, and each stage's term is fitted from its own products.
+- The one-tone run at 4 GHz and -15 dBm, near the transistors' 1 dB compression point, gives each stage's large-signal gain against its fitted small-signal gain. Each stage's saturation s is the weakest that gives the stage that compression at the tone on its internal node, with its cubic held, and a stage that compresses no more than its cubic alone gets none (s of 100 V).
 - The noise runs give the output noise at D1, D3 and RFOUT. The four white densities are fitted one stage after another from the input, with the 50 ohm source (at 290 K) and the thermal noise of the mixer input counted as known.
 
 The block runs use each block's own extraction, because the core's extraction is flat and has no node between the blocks where a stage can be driven or sensed alone. The wire between the blocks is taken from the core's extraction: the capacitance on each net between blocks in the core less the same net in the blocks' own extractions is placed from that net to ground in the block runs, so the block runs carry the drawn wires and no estimate. The tables below list these wire capacitances.
@@ -192,7 +195,7 @@ The bench then builds the model with OpenVAF in its own run folder, runs it (AC,
 6.4 Across the band
 -------------------
 
-``make model-sweeps`` runs the fitted model of each corner from 3.1 to 5.0 GHz for the IIP3 and the one-tone 1 dB compression point, and checks both against the extracted core at 4 GHz and tt. The record is doc/model_sweeps.rst. The model's compression comes from cubics fitted at -35 dBm per tone, so its P1dB is an extrapolation, and the record gives the transistors' own at 4 GHz beside it.
+``make model-sweeps`` runs the fitted model of each corner from 3.1 to 5.0 GHz for the IIP3 and the one-tone 1 dB compression point, and checks both against the extracted core at 4 GHz and tt. The record is doc/model_sweeps.rst. The saturations are fitted at 4 GHz only, so the model's compression elsewhere in the band is an extrapolation, and the record gives the transistors' own at 4 GHz and tt beside it. At 4 GHz and tt the model's input P1dB is -17.5 dBm against the transistors' -17.0 dBm, and its IM3 at -20 dBm per tone is within 1.0 dB of theirs. Across the band the model's least IIP3 is -5.91, -10.48, -9.59 and -9.20 dBm at tt, ss_hot_low, ss_cold_low and ff_cold_high, each at 3.1 GHz, and its least input P1dB -18.2, -20.7, -17.9 and -17.0 dBm. At ss_hot_low the model's IIP3 is under -10 dBm from 3.1 to 3.6 GHz, while the stretch row iip3 judges it at 4 GHz alone.
 
 7 Power-down and start-up
 =========================
@@ -306,4 +309,6 @@ The items below are open and stand in signoff/pending, which CI prints. Each is 
      - -10.25 and -10.52 dBm
      - doc/inductors.rst
 
-The following are not checked by any run of the project: the kit's density and antenna rules (signoff runs them only on cells marked for density), electromigration and IR drop, and the supply current of the model, which the model does not have. The mismatch row gain_mismatch runs on the extracted core like every row of signoff/elvon.toml, where the specification names the schematic. The one-tone compression of the transistors is run only at 4 GHz and tt (doc/model_sweeps.rst), and the model's compression elsewhere is an extrapolation of cubics fitted at -35 dBm per tone.
+No row judges the IIP3 away from 4 GHz. On the model, ``make model-sweeps`` puts it under -10 dBm at ss_hot_low from 3.1 to 3.6 GHz (-10.48 dBm at 3.1 GHz), and the transistors were not run there.
+
+The following are not checked by any run of the project: the kit's density and antenna rules (signoff runs them only on cells marked for density), electromigration and IR drop, and the supply current of the model, which the model does not have. The mismatch row gain_mismatch runs on the extracted core like every row of signoff/elvon.toml, where the specification names the schematic. The one-tone compression of the transistors is run only at 4 GHz and tt (doc/model_sweeps.rst), and the model's compression elsewhere is an extrapolation of saturations fitted at 4 GHz.

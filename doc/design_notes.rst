@@ -468,3 +468,5 @@ The model bench and its fit met the failures below on the way. Each is fixed in 
      - The least-squares columns (1, j omega, 1/(r + j omega l)) differ by some 13 decades, and numpy's lstsq cut off the inductor column as singular. Each column is now scaled to unit norm before the solve. tests/test_fit.py holds the case.
    * - The model's peak gain stood 1.11 dB over elvon_lna's at tt, and its IIP3 1.71 dB under (run of the model bench on the four block extractions, before the core was drawn).
      - The block runs had no wires between the blocks, while elvon_lna still carried its estimates (20 fF on D1, 15 fF on D3). The model followed the block chain within 0.11 dB of IIP3. With the core drawn, the block runs carry the wire capacitance from the core's extraction, and elvon_lna has no estimate, so the two see the same circuit (peak error 0.05 dB and IIP3 difference 0.02 dB at tt).
+   * - The model's input P1dB at 4 GHz and tt came out at -8.9 dBm against the transistors' -17.0 dBm (``make model-sweeps``), and at -20 dBm per tone its IM3 stood 9.6 dB under the transistors'.
+     - The cubics, fitted at -35 dBm per tone, hold the small-signal IM3 but not the clipping of the cascode's output at D3, which swings 0.77 V at -13 dBm. A one-tone block run at -15 dBm now fits a saturation s to each stage. The first cut held the cubic's small-signal value under the saturation, which moved the IM3 at -35 dBm by the saturation's higher orders, and the model's IIP3 at ff_cold_high came out 0.95 dB over the transistors', against the 1 dB of row model_iip3. The cubic is now refitted with the saturation, so that the model gives the measured IM3 at the two-tone drive and the measured compression at the large tone (s2 of 0.38 V and s3 of 0.82 V at tt, none on stage 1). In ``make model-sweeps`` the model's gain against input power at 4 GHz and tt follows the transistors' within 0.32 dB from -40 to -7 dBm, with an input P1dB of -17.5 dBm against -17.0 dBm, and the IIP3 difference is 0.51 dB at most, at ff_cold_high.

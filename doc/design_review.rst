@@ -152,7 +152,7 @@ A reviewer who had no part in the plan worked cases through it. P1 and P3 bear o
      - Device quantities are read only by the headroom bench, which belongs to the crossing configuration and runs with ``--schematic``. The benches of signoff/elvon.toml read node voltages only.
      - ``make crossings``.
    * - P2 a refitted model follows a slipped block
-     - The model bench refits every block run, so a slipped block gives a slipped model that still agrees with the transistors. With XCC of lna_cascode drawn 2.6 um square (about 10 fF in place of 1.0 pF) the model bench at tt (L1 at 18 nH and L2 at 4 nH, before the retune) gives a peak_error_db of 0.43 dB, inside row model_agreement, while the model's least gain falls to 2.70 dB.
+     - The model bench refits every block run, so a slipped block gives a slipped model that still agrees with the transistors. With XCC of lna_cascode drawn 2.6 um square (about 10 fF in place of 1.0 pF) the model bench at tt gives a peak_error_db of 0.41 dB, inside row model_agreement, while the model's least gain falls to 7.84 dB (2.70 dB with L1 at 18 nH and L2 at 4 nH, before the retune).
      - serious
      - Row model_gain of the project's own holds the model's least gain at 11 dB or more at every corner, and the model's planted fault (XCC at a tenth of its side, in the schematic and the layout script alike) is aimed at it.
      - Row model_gain and fault coupling_cap_tenth of signoff/elvon.toml, run in ``.ci/run``.

@@ -3,7 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import numpy as np
-from scipy.optimize import minimize_scalar, nnls
+from scipy.optimize import brentq, minimize_scalar, nnls
 
 from elvon.rf import MeasureError
 
@@ -263,6 +263,109 @@ def stage_cubic(tones_in, tones_out, frequencies, response, tau):
     cubic_low = own_low / (0.75 * x1 ** 2 * np.conj(x2) * gain_low / pole(low))
     cubic_high = own_high / (0.75 * x2 ** 2 * np.conj(x1) * gain_high / pole(high))
     return complex(0.5 * (cubic_low + cubic_high))
+
+
+# ---------------------------------------------------------------------------
+# Large-signal saturation of a stage
+# ---------------------------------------------------------------------------
+
+# saturation voltage that stands for none, and the describing-gain excess
+# over the cubic alone that still counts as none
+SATURATION_NONE      = 100.0
+SATURATION_TOLERANCE = 1e-3
+
+
+def conductive(x, cubic, saturation):
+    """The model's conductive characteristic, exactly as model/elvon_lna.va has it.
+
+    An inner part carries the small-signal cubic less what the outer
+    s tanh(./s) adds (-1/(3 s^2)), so the whole keeps the cubic of the
+    two-tone fit and saturates at s.
+    """
+    x = np.asarray(x, dtype=float)
+    inner_cubic = cubic + 1.0 / (3.0 * saturation ** 2)
+    if inner_cubic < 0:
+        limit = 1.0 / np.sqrt(-3.0 * inner_cubic)
+        inner = limit * np.tanh(x / limit)
+    else:
+        inner = (x + inner_cubic * x ** 3) / np.sqrt(1.0 + inner_cubic ** 2 * x ** 4)
+    return saturation * np.tanh(inner / saturation)
+
+
+def describing_gain(amplitude, cubic, saturation, points=512):
+    """Fundamental gain of the characteristic for a tone of this amplitude, over 1."""
+    angle = (np.arange(points) + 0.5) * 2 * np.pi / points
+    drive = amplitude * np.cos(angle)
+    return float(2.0 * np.mean(conductive(drive, cubic, saturation) * np.cos(angle)) / amplitude)
+
+
+def stage_saturation(amplitude, compression, cubic):
+    """Saturation s that gives the stage its measured large-signal compression.
+
+    amplitude is the tone at the stage's internal node, compression the
+    stage's large-signal gain over its small-signal gain at that tone. A
+    stage that compresses no more than its cubic alone gets SATURATION_NONE.
+    """
+    if not (amplitude > 0 and 0 < compression < 2):
+        raise MeasureError(f"large-signal run gives a stage gain ratio of {compression:.3g}")
+
+    def miss(saturation):
+        return describing_gain(amplitude, cubic, saturation) - compression
+
+    # The describing gain need not fall steadily with s, because the inner
+    # part expands as s shrinks, so the weakest saturation that fits is
+    # taken: the first sign change from the top of a grid.
+    grid = np.geomspace(SATURATION_NONE, amplitude / 50.0, 241)
+    misses = [miss(saturation) for saturation in grid]
+    if misses[0] <= SATURATION_TOLERANCE:
+        return SATURATION_NONE
+    crossing = next((k for k, value in enumerate(misses) if value <= 0), None)
+    if crossing is None:
+        raise MeasureError("large-signal compression is past what a saturation can give")
+    return float(brentq(miss, grid[crossing], grid[crossing - 1], xtol=1e-9, rtol=1e-9))
+
+
+def effective_cubic(amplitudes, cubic, saturation, points=96):
+    """Cubic that the characteristic shows to two tones of these amplitudes.
+
+    The IM3 product at 2 f1 - f2 over 0.75 x1^2 x2, so a pure cubic gives
+    back its own coefficient and a saturating one its value at that drive.
+    """
+    first, second = amplitudes
+    angle = (np.arange(points) + 0.5) * 2 * np.pi / points
+    one, two = np.meshgrid(angle, angle, indexing="ij")
+    output = conductive(first * np.cos(one) + second * np.cos(two), cubic, saturation)
+    product = 2.0 * np.mean(output * np.cos(2 * one - two))
+    return float(product / (0.75 * first ** 2 * second))
+
+
+def stage_nonlinearity(tone_amplitudes, measured_cubic, large_amplitude, compression, rounds=4):
+    """Cubic and saturation that give both the two-tone IM3 and the large-tone compression.
+
+    A saturation adds fifth and higher orders, which move the IM3 at the
+    two-tone drive, so the cubic is refitted at that drive in turn with the
+    saturation until both settle.
+    """
+    cubic = measured_cubic
+    saturation = SATURATION_NONE
+    for _ in range(rounds):
+        saturation = stage_saturation(large_amplitude, compression, cubic)
+        if saturation == SATURATION_NONE:
+            return measured_cubic, saturation
+
+        def miss(value):
+            return effective_cubic(tone_amplitudes, value, saturation) - measured_cubic
+
+        # the sign change nearest the measured cubic
+        span = 10 * abs(measured_cubic) + 1.0
+        grid = measured_cubic + span * np.linspace(-1.0, 1.0, 401)
+        misses = np.array([miss(value) for value in grid])
+        changes = np.flatnonzero(np.sign(misses[:-1]) != np.sign(misses[1:]))
+        if changes.size == 0:
+            raise MeasureError("no cubic gives the two-tone IM3 with this saturation")
+        nearest = changes[np.argmin(np.abs(grid[changes] - measured_cubic))]
+        cubic = float(brentq(miss, grid[nearest], grid[nearest + 1], xtol=1e-9))
+    return cubic, saturation
 
 
 # ---------------------------------------------------------------------------

@@ -35,9 +35,10 @@ TONE_LOW     = 3.95e9
 TONE_HIGH    = 4.05e9
 TONE_WINDOW  = (10e-9, 30e-9)
 TONES        = (TONE_LOW, TONE_HIGH, 2 * TONE_LOW - TONE_HIGH, 2 * TONE_HIGH - TONE_LOW)
+LARGE_TONE   = 4.0e9
 
 # ngspice runs of one corner, longest first
-BLOCK_DECKS  = ("blocks_small.sp", "blocks_tone.sp")
+BLOCK_DECKS  = ("blocks_small.sp", "blocks_tone.sp", "blocks_large.sp")
 LNA_DECKS    = ("lna_small.sp", "lna_tone.sp")
 MODEL_DECKS  = ("model_small.sp", "model_tone.sp")
 DECK_MINUTES = 20
@@ -268,6 +269,17 @@ def fit_model(folder, inductance, temperature_c):
         p[f"b{stage}"] = cubic.imag
     p["ffit"] = 0.5 * (TONES[2] + TONES[3])
 
+    # saturation of each stage from the large tone, against its linear gain
+    large = folder.load("blocks_large.raw", ["time", "v(rfin)", "v(d1)", "v(d3)", "v(rfout)"])
+    tone = {node: complex(wave.tone_phasors(large["time"], np.real(large[f"v({node})"]),
+                                            [LARGE_TONE], *TONE_WINDOW)[0]) for node in NODES}
+    for stage, (response, node_in, node_out, tau) in responses.items():
+        compression = abs(tone[node_out] / tone[node_in]) / abs(complex(response(LARGE_TONE)))
+        amplitude = abs(tone[node_in]) / abs(1 + 2j * np.pi * LARGE_TONE * tau)
+        drive = [abs(phasors[node_in][k]) / abs(1 + 2j * np.pi * TONES[k] * tau) for k in (0, 1)]
+        p[f"a{stage}"], p[f"s{stage}"] = fit.stage_nonlinearity(
+            drive, p[f"a{stage}"], amplitude, compression)
+
     # white noise, stage by stage from the input
     spectra = {}
     for node, name in (("d1", "blocks_noise_d1.raw"), ("d3", "blocks_noise_d3.raw"),
@@ -310,9 +322,9 @@ def fit_model(folder, inductance, temperature_c):
 
 PARAMETER_ORDER = (
     "gin", "cin", "rls", "lin", "gds1",
-    "gm1", "tau1", "g1", "c1", "r1", "l1", "a1", "b1",
-    "gm2", "tau2", "g2", "c2", "r2", "l2", "a2", "b2",
-    "gm3", "tau3", "go3", "co3", "a3", "b3",
+    "gm1", "tau1", "g1", "c1", "r1", "l1", "a1", "b1", "s1",
+    "gm2", "tau2", "g2", "c2", "r2", "l2", "a2", "b2", "s2",
+    "gm3", "tau3", "go3", "co3", "a3", "b3", "s3",
     "nin", "nd1", "nd3", "nout", "ffit",
 )
 

@@ -29,6 +29,7 @@ module elvon_lna(rfin, rfout);
     parameter real l1   = 18n   from (0:inf);
     parameter real a1   = 0;
     parameter real b1   = 0;
+    parameter real s1   = 100   from (0:inf);
 
     // stage 2, cascode, tuned high
     parameter real gm2  = -10m;
@@ -39,6 +40,7 @@ module elvon_lna(rfin, rfout);
     parameter real l2   = 4n    from (0:inf);
     parameter real a2   = 0;
     parameter real b2   = 0;
+    parameter real s2   = 100   from (0:inf);
 
     // follower into the mixer input
     parameter real gm3  = 20m;
@@ -47,6 +49,7 @@ module elvon_lna(rfin, rfout);
     parameter real co3  = 0     from [0:inf);
     parameter real a3   = 0;
     parameter real b3   = 0;
+    parameter real s3   = 100   from (0:inf);
 
     // white noise current densities, A^2/Hz
     parameter real nin  = 0     from [0:inf);
@@ -54,19 +57,24 @@ module elvon_lna(rfin, rfout);
     parameter real nd3  = 0     from [0:inf);
     parameter real nout = 0     from [0:inf);
 
-    // The conductive cubic a is compressive (tanh) when negative and
-    // expansive when positive; an expansive stage's gain returns to its
-    // small-signal value at large drive instead of growing without bound.
+    // Conductive characteristic with the cubic a and the saturation s of
+    // the stage's internal node. The inner part carries a less the cubic
+    // that the outer s tanh(./s) adds, so the whole keeps a for a small
+    // signal and saturates at s. An inner cubic under zero is a tanh, over
+    // zero an expansion that returns to the small-signal slope.
     analog function real conductive;
-        input v, a;
-        real v, a, limit;
+        input v, a, s;
+        real v, a, s, inner_cubic, limit, inner;
         begin
-            if (a < 0) begin
-                limit = 1.0 / sqrt(-3.0 * a);
-                conductive = limit * tanh(v / limit);
+            inner_cubic = a + 1.0 / (3.0 * s * s);
+            if (inner_cubic < 0) begin
+                limit = 1.0 / sqrt(-3.0 * inner_cubic);
+                inner = limit * tanh(v / limit);
             end else begin
-                conductive = (v + a * v * v * v) / sqrt(1.0 + a * a * v * v * v * v);
+                inner = (v + inner_cubic * v * v * v)
+                        / sqrt(1.0 + inner_cubic * inner_cubic * v * v * v * v);
             end
+            conductive = s * tanh(inner / s);
         end
     endfunction
 
@@ -102,19 +110,19 @@ module elvon_lna(rfin, rfout);
 
         // stage 1
         I(x1) <+ V(x1) - V(rfin) + tau1 * ddt(V(x1));
-        I(d1) <+ -gm1 * conductive(V(x1), a1) - ddt(gm1 / w * b1 * reactive(V(x1), a1, b1));
+        I(d1) <+ -gm1 * conductive(V(x1), a1, s1) - ddt(gm1 / w * b1 * reactive(V(x1), a1, b1));
         I(d1) <+ g1 * V(d1) + c1 * ddt(V(d1));
         V(load1_branch) <+ r1 * I(load1_branch) + l1 * ddt(I(load1_branch));
 
         // stage 2
         I(x2) <+ V(x2) - V(d1) + tau2 * ddt(V(x2));
-        I(d3) <+ -gm2 * conductive(V(x2), a2) - ddt(gm2 / w * b2 * reactive(V(x2), a2, b2));
+        I(d3) <+ -gm2 * conductive(V(x2), a2, s2) - ddt(gm2 / w * b2 * reactive(V(x2), a2, b2));
         I(d3) <+ g2 * V(d3) + c2 * ddt(V(d3));
         V(load2_branch) <+ r2 * I(load2_branch) + l2 * ddt(I(load2_branch));
 
         // follower
         I(x3) <+ V(x3) - V(d3) + tau3 * ddt(V(x3));
-        I(rfout) <+ -gm3 * conductive(V(x3), a3) - ddt(gm3 / w * b3 * reactive(V(x3), a3, b3));
+        I(rfout) <+ -gm3 * conductive(V(x3), a3, s3) - ddt(gm3 / w * b3 * reactive(V(x3), a3, b3));
         I(rfout) <+ go3 * V(rfout) + co3 * ddt(V(rfout));
 
         // noise

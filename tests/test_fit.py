@@ -19,6 +19,7 @@ TRUTH = {
     "gm2": -10e-3, "tau2": 11e-12, "g2": 4e-3, "c2": 210e-15, "r2": 65.0, "l2": 4e-9,
     "gm3": 20e-3, "tau3": 3e-12, "go3": 26e-3, "co3": 40e-15,
     "a1": -14.0, "b1": 25.0, "a2": 0.7, "b2": 0.3, "a3": -0.2, "b3": 0.1,
+    "s1": fit.SATURATION_NONE, "s2": 0.3, "s3": 0.5,
     "nin": 2e-24, "nd1": 1.4e-22, "nd3": 2.6e-22, "nout": 1.6e-21,
 }
 INDUCTANCE = {"XLS": 7e-9, "XL1": 18e-9, "XL2": 4e-9}
@@ -67,17 +68,25 @@ def follower_gain(frequency, p):
         p["go3"] + 1j * omega * p["co3"] + load_admittance(frequency))
 
 
-def im3_phasors(p, tones_in, stage, response):
-    """Tones after a stage whose current is gm (x + c x^3), from its input tones."""
+def im3_phasors(p, tones_in, stage, response, pure=False):
+    """Tones after a stage whose current is gm (x + c x^3), from its input tones.
+
+    Unless pure, the conductive part of c is the one that the model's
+    saturating characteristic shows at this drive.
+    """
     f1, f2, low, high = model.TONES
     tau = p[f"tau{stage}"]
-    cubic = p[f"a{stage}"] + 1j * p[f"b{stage}"]
 
     def pole(frequency):
         return 1 / (1 + 2j * np.pi * frequency * tau)
 
     v1, v2, im_low, im_high = tones_in
     x1, x2 = v1 * pole(f1), v2 * pole(f2)
+
+    conductive = p[f"a{stage}"]
+    if not pure:
+        conductive = fit.effective_cubic((abs(x1), abs(x2)), conductive, p[f"s{stage}"])
+    cubic = conductive + 1j * p[f"b{stage}"]
     return [
         response(f1) * v1,
         response(f2) * v2,
@@ -137,6 +146,19 @@ def write_block_runs(folder, p):
         traces[f"v({node})"] = sum(
             np.real(a * np.exp(2j * np.pi * f * time)) for a, f in zip(values, model.TONES))
     write_raw(folder / "blocks_tone.raw", "time", time, traces, "Transient Analysis")
+
+    # one large tone, each stage compressed by its describing gain
+    large = {"rfin": 0.06 + 0.01j}
+    stages = (("1", "rfin", "d1", lambda f: stage_gain(np.array([f]), p, 1)[0]),
+              ("2", "d1", "d3", lambda f: stage_gain(np.array([f]), p, 2)[0]),
+              ("3", "d3", "rfout", lambda f: follower_gain(np.array([f]), p)[0]))
+    for stage, node_in, node_out, response in stages:
+        amplitude = abs(large[node_in]) / abs(1 + 2j * np.pi * model.LARGE_TONE * p[f"tau{stage}"])
+        ratio = fit.describing_gain(amplitude, p[f"a{stage}"], p[f"s{stage}"])
+        large[node_out] = large[node_in] * response(model.LARGE_TONE) * ratio
+    traces = {f"v({node})": np.real(value * np.exp(2j * np.pi * model.LARGE_TONE * time))
+              for node, value in large.items()}
+    write_raw(folder / "blocks_large.raw", "time", time, traces, "Transient Analysis")
 
 
 @pytest.fixture(scope="module")
@@ -229,9 +251,49 @@ def test_complex_cubic_with_pole():
     def response(f):
         return stage_gain(np.array([f]), p, 2)[0]
 
-    tones_out = im3_phasors(p, tones_in, 2, response)
+    tones_out = im3_phasors(p, tones_in, 2, response, pure=True)
     cubic = fit.stage_cubic(tones_in, tones_out, model.TONES, response, p["tau2"])
     assert cubic == pytest.approx(0.7 - 0.4j, rel=1e-6)
+
+
+@pytest.mark.parametrize("cubic", [-2.0, 0.7])
+def test_saturation_recovered(cubic):
+    amplitude = 0.4
+    for saturation in (0.05, 0.1):
+        ratio = fit.describing_gain(amplitude, cubic, saturation)
+        assert ratio < fit.describing_gain(amplitude, cubic, fit.SATURATION_NONE) - 0.05
+        found = fit.stage_saturation(amplitude, ratio, cubic)
+        assert found == pytest.approx(saturation, rel=1e-4)
+
+    # the small-signal cubic of the whole characteristic stays the fitted one
+    x = 1e-3
+    assert (fit.conductive(x, cubic, 0.3) - x) / x**3 == pytest.approx(cubic, rel=1e-3)
+
+
+@pytest.mark.parametrize("cubic, saturation", [(-2.0, 0.3), (0.7, 0.2), (-0.15, 0.5)])
+def test_cubic_and_saturation_recovered_together(cubic, saturation):
+    # the IM3 at the two-tone drive already shows the saturation's higher orders
+    drive, large = (0.05, 0.05), 0.6
+    measured = fit.effective_cubic(drive, cubic, saturation)
+    assert abs(measured - cubic) > 0.01
+    ratio = fit.describing_gain(large, cubic, saturation)
+    found = fit.stage_nonlinearity(drive, measured, large, ratio)
+    assert found == pytest.approx((cubic, saturation), rel=1e-4)
+
+
+def test_effective_cubic_of_a_pure_cubic():
+    assert fit.effective_cubic((1e-3, 2e-3), -2.0, fit.SATURATION_NONE) == pytest.approx(-2.0, rel=1e-4)
+
+
+def test_saturation_not_needed():
+    # a stage that compresses less than its cubic alone gets none
+    ratio = fit.describing_gain(0.4, -0.5, fit.SATURATION_NONE) + 0.01
+    assert fit.stage_saturation(0.4, ratio, -0.5) == fit.SATURATION_NONE
+
+
+def test_saturation_of_a_dead_stage_fails():
+    with pytest.raises(rf.MeasureError):
+        fit.stage_saturation(0.4, 0.0, -0.5)
 
 
 def test_cubic_needs_the_im3_frequencies():
@@ -254,6 +316,8 @@ def test_model_recovered_from_block_runs(block_runs):
         assert found[key] == pytest.approx(TRUTH[key], rel=0.03, abs=0.02), key
     for key in ("nd1", "nd3", "nout"):
         assert found[key] == pytest.approx(TRUTH[key], rel=0.03, abs=0), key
+    for key in ("s1", "s2", "s3"):
+        assert found[key] == pytest.approx(TRUTH[key], rel=0.03, abs=0), key
     assert max(errors.values()) < 0.01
 
     # the fitted model's gain in band follows the true one
@@ -264,7 +328,7 @@ def test_model_recovered_from_block_runs(block_runs):
 
 
 @pytest.mark.parametrize("name", ["blocks_ac.raw", "blocks_out.raw", "blocks_tone.raw",
-                                  "blocks_noise_d3.raw"])
+                                  "blocks_noise_d3.raw", "blocks_large.raw"])
 def test_missing_block_run_fails(block_runs, tmp_path, name):
     for path in block_runs.iterdir():
         if path.name != name:

@@ -1,0 +1,45 @@
+ELVON model: one large tone through the four blocks in a chain
+* ---------------------------------------------------------------------------
+* blocks_large.sp   each stage's compression for the model fit
+* ---------------------------------------------------------------------------
+
+.include header.spice
+.include cells.spice
+.include inductor_q10.spice
+.include wires.spice
+
+* supply and power-down
+VDD   vdd 0 {vdd}
+VPD   pd  0 0
+
+* one tone at 4 GHz, -15 dBm available from 50 ohm, near the transistors'
+* 1 dB compression point
+VS    vs   0    dc 0 sin(0 112.47m 4e9)
+RS    vs   port 50
+CBLK  port rfin 10n
+CPAD  rfin 0    150f
+
+* blocks and inductors, as in elvon_lna
+XLS   rfin 0    inductor_q10 l=7n
+XL1   vdd  ld1  inductor_q10 l=26n
+XL2   vdd  ld2  inductor_q10 l=4.4n
+XCG   vdd 0 rfin d1 ld1 vb1        lna_cg
+XCAS  vdd 0 d1 d3 ld2 vb2 vb3      lna_cascode
+XFOL  vdd 0 d3 rfout vb4 vg4       lna_follower
+XBIAS vdd 0 pd vb1 vb2 vb3 vb4 vg4 lna_bias
+
+* mixer input
+XCL   rfout 0   cap_cmim w=10u l=10u
+XRL   rfout 0 0 rppd w=0.5u l=3.6u b=0
+
+.nodeset v(xbias.ng)=0.44 v(xbias.pg)=0.69 v(xbias.su)=0
+
+.control
+op
+write blocks_large_op.raw vdd#branch
+save v(vs) v(rfin) v(d1) v(d3) v(rfout)
+tran 2p 30n
+write blocks_large.raw v(vs) v(rfin) v(d1) v(d3) v(rfout)
+.endc
+
+.end

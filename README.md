@@ -34,7 +34,7 @@ The figures below are at the tt corner (1.2 V, 27 C). The extracted column comes
 | Settling after PD release | 0.71 us | | at most 2 us | startup_settle (startup) |
 | Power, settled | 10.02 mW | | at most 15 mW | power (startup) |
 | Supply current with PD high | 0.008 uA | | at most 10 uA (own) | pd_current (startup) |
-| IIP3, two tones at 3.95 and 4.05 GHz | -5.70 dBm | -5.72 dBm | at least -8 dBm (own); model at least -10 dBm (stretch) | iip3_transistors_typical (linearity); iip3, model_iip3 (model) |
+| IIP3, two tones at 3.95 and 4.05 GHz | -5.70 dBm | -5.71 dBm | at least -8 dBm (own); model at least -10 dBm (stretch) | iip3_transistors_typical (linearity); iip3, model_iip3 (model) |
 
 The stagger is seen in the stage responses of the same ac run at tt.
 
@@ -68,8 +68,8 @@ Every row runs at the four corners of the specification (tt; ss, 1.08 V, 85 C; s
 | pd_current (own) | 0.015 uA | | ss_hot_low | at most 10 uA |
 | iip3_transistors (own) | -9.52 dBm | | ss_cold_low | at least -10 dBm |
 | model_agreement | | 0.11 dB | ss_cold_low | at most 1 dB |
-| model_iip3 (own) | | 0.53 dB (model more linear) | ff_cold_high | at most 1 dB |
-| iip3 (stretch) | | -9.61 dBm | ss_hot_low | at least -10 dBm |
+| model_iip3 (own) | | 0.51 dB (model more linear) | ff_cold_high | at most 1 dB |
+| iip3 (stretch) | | -9.63 dBm | ss_hot_low | at least -10 dBm |
 
 The IIP3 and the IM3 per node at each corner, from the linearity bench on the extracted core, are given below. IM3 is the worse sideband against its tone, at -35 dBm per tone.
 
