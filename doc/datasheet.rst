@@ -1,6 +1,6 @@
-=====================================================
+======================================================
 ELVON wideband LNA for MB-OFDM band group 1, datasheet
-=====================================================
+======================================================
 
 1 Description
 =============
@@ -53,7 +53,7 @@ The pins of the top level and of the drawn core are given below.
    * - PD
      - yes
      - yes (Metal3, right edge)
-     - Power-down, active high. Low runs the LNA; high stops every current and pulls VB3 and VG4 low.
+     - Power-down, active high. With PD low the LNA runs, and with PD high every current stops and VB3 and VG4 are pulled low.
    * - LD1
      - no
      - yes (TopMetal1, left edge)
@@ -169,7 +169,7 @@ model/elvon_lna.va is one Verilog-A module for OpenVAF with the ports rfin and r
 
    h(x) = \left[ x_c \tanh(x / x_c) \right]^3, \quad x_c = 1/\sqrt{3 \sqrt{a^2 + b^2}}
 
-so that for a small signal each stage's current is gm (x + (a + jb) x^3) at the fitting frequency of 4 GHz: a is the conductive and b the reactive part of the stage's cubic. The outer tanh saturates the stage at s, and the inner part p carries the cubic less what the outer tanh adds, so the whole keeps the fitted cubic. An expanding inner part returns to the small-signal slope at large drive instead of growing without bound.
+so that for a small signal each stage's current is gm (x + (a + jb) x^3) at the fitting frequency of 4 GHz: a is the conductive and b the reactive part of the stage's cubic. The outer tanh saturates the stage at s, and the inner part p carries the cubic less what the outer tanh adds, so for a small signal the whole has the cubic a. An expanding inner part returns to the small-signal slope at large drive instead of growing without bound.
 
 The loads of stage 1 (D1) and stage 2 (D3) are each a conductance g and capacitance c in parallel with the stage inductor l in series with its resistance r. The follower drives its own go and co at RFOUT, and the mixer input is outside the model. The input is the admittance gin + j omega cin in parallel with a branch rls + j omega lin (Ls and its loss), less gds1 times V(D1) (the input device's output conductance, which joins RFIN to D1). White noise currents nin, nd1, nd3 and nout are injected at RFIN, D1, D3 and RFOUT.
 
@@ -180,7 +180,7 @@ The model bench (``signoff sim signoff/elvon.toml model``, and in CI every ``sig
 
 - The small-signal run drives the four blocks in a chain with their real neighbours as loads, and senses the input current and each node. Each stage's gain from its input node to its output node is fitted from 2 to 7 GHz to gm / (1 + j omega tau) over its load, with l held at the drawn inductor value (the gain alone fixes only the ratios of the load). The input admittance gives gin, cin, rls, lin and gds1. The follower's gain, its output admittance (from a test current into RFOUT with the source off) and the load's own admittance give gm3, tau3, go3 and co3.
 - The two-tone run (3.95 and 4.05 GHz, -35 dBm each) gives the tones and IM3 sidebands at every node. Each stage's cubic a + jb is the IM3 that the stage adds, after the IM3 at its input is passed on linearly, referred to its internal node. The IM3 of the first cut is made in the cascode stage and the follower, and each stage's term is fitted from its own products.
-- The one-tone run at 4 GHz and -15 dBm, near the transistors' 1 dB compression point, gives each stage's large-signal gain against its fitted small-signal gain. Each stage's saturation s is the weakest that gives the stage that compression at the tone on its internal node, with its cubic held, and a stage that compresses no more than its cubic alone gets none (s of 100 V).
+- The one-tone run at 4 GHz and -15 dBm, near the transistors' 1 dB compression point, gives each stage's large-signal gain against its fitted small-signal gain. Each stage's saturation s is the weakest that gives the stage that compression at the tone on its internal node, and its cubic a is refitted with it, so that the model gives both the measured IM3 at the two-tone drive and the measured compression at the large tone. A stage that compresses no more than its cubic alone gets no saturation (s of 100 V).
 - The noise runs give the output noise at D1, D3 and RFOUT. The four white densities are fitted one stage after another from the input, with the 50 ohm source (at 290 K) and the thermal noise of the mixer input counted as known.
 
 The block runs use each block's own extraction, because the core's extraction is flat and has no node between the blocks where a stage can be driven or sensed alone. The wire between the blocks is taken from the core's extraction: the capacitance on each net between blocks in the core less the same net in the blocks' own extractions is placed from that net to ground in the block runs, so the block runs carry the drawn wires and no estimate. The tables below list these wire capacitances.
@@ -200,7 +200,7 @@ The bench then builds the model with OpenVAF in its own run folder, runs it (AC,
 7 Power-down and start-up
 =========================
 
-With PD low the constant-gm loop starts from its start-up circuit and sets every stage current. With PD high the bias loop and every mirror are off, and VB3 and VG4 are pulled low, so the cascode and the follower draw no current either. The start-up rows of section 4 give the supply current after a 100 us supply ramp and after PD release, the settling time from the release, the power and the current with PD high. Every run of every bench starts from the operating point with a node set on the bias loop, because the loop also has a zero-current state; the start-up bench shows that the circuit leaves that state by itself.
+With PD low the constant-gm loop starts from its start-up circuit and sets every stage current. With PD high the bias loop and every mirror are off, and VB3 and VG4 are pulled low, so the cascode and the follower draw no current either. The start-up rows of section 4 give the supply current after a 100 us supply ramp and after PD release, the settling time from the release, the power and the current with PD high. At tt the LNA draws 8.35 mA (10.02 mW) and settles within 2 percent 0.71 us after PD is released (0.95 us at ss_cold_low), and with PD high it draws 8.4 nA (15.4 nA at ss_hot_low), from the runs of section 4 on the extracted core. The curves of section 5 show the start-up from the ramp, the power-down and the release. Every bench except the start-up bench begins from an operating point with a node set on the bias loop, because the loop also has a zero-current state. The start-up bench shows that the circuit leaves that state by itself, from the supply ramp and from the release of PD.
 
 8 Layout
 ========
@@ -305,7 +305,7 @@ The items below are open and stand in signoff/pending, which CI prints. Each is 
      - -10.37 dBm
      - doc/crossings.rst
    * - inductor_sweep_iip3
-     - ss_cold_low with the inductors at 0.9 times; ss_hot_low at 1.1 times with a self-resonance at 10 GHz, extracted core
+     - ss_cold_low with the inductors at 0.9 times, and ss_hot_low at 1.1 times with a self-resonance at 10 GHz, extracted core
      - -10.25 and -10.52 dBm
      - doc/inductors.rst
 

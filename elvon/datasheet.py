@@ -113,7 +113,9 @@ def collect(rows, figure_runs, model_runs):
 # ---------------------------------------------------------------------------
 
 def number(value):
-    return f"{value:.3g}" if abs(value) >= 100 else f"{value:.2f}"
+    if abs(value) >= 100 or 0 < abs(value) < 0.1:
+        return f"{value:.3g}"
+    return f"{value:.2f}"
 
 
 def characteristics(rows, results):

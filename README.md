@@ -35,6 +35,7 @@ The figures below are at the tt corner (1.2 V, 27 C). The extracted column comes
 | Power, settled | 10.02 mW | | at most 15 mW | power (startup) |
 | Supply current with PD high | 0.008 uA | | at most 10 uA (own) | pd_current (startup) |
 | IIP3, two tones at 3.95 and 4.05 GHz | -5.70 dBm | -5.71 dBm | at least -8 dBm (own); model at least -10 dBm (stretch) | iip3_transistors_typical (linearity); iip3, model_iip3 (model) |
+| Input P1dB at 4 GHz, one tone | -17.0 dBm | -17.5 dBm | none | (make model-sweeps) |
 
 The stagger is seen in the stage responses of the same ac run at tt.
 
