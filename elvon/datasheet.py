@@ -169,20 +169,23 @@ def characteristics(rows, results):
     return "\n".join(lines) + "\n"
 
 
+# each gain stage's parameters, the stage number appended to the name
+STAGE = (
+    ("gm", "transconductance", "mS", 1e3), ("tau", "pole", "ps", 1e12),
+    ("g", "load conductance", "mS", 1e3), ("c", "load capacitance", "fF", 1e15),
+    ("r", "inductor branch resistance", "ohm", 1), ("l", "inductor", "nH", 1e9),
+    ("a", "conductive cubic", "1/V2", 1), ("b", "reactive cubic", "1/V2", 1),
+    ("s", "saturation", "V", 1),
+)
+
 PARAMETERS = (
     ("gin", "input conductance", "mS", 1e3), ("cin", "input capacitance", "fF", 1e15),
     ("rls", "source branch resistance", "ohm", 1), ("lin", "source branch inductance", "nH", 1e9),
     ("gds1", "D1 to RFIN feedback conductance", "mS", 1e3),
-    ("gm1", "stage 1 transconductance", "mS", 1e3), ("tau1", "stage 1 pole", "ps", 1e12),
-    ("g1", "stage 1 load conductance", "mS", 1e3), ("c1", "stage 1 load capacitance", "fF", 1e15),
-    ("r1", "stage 1 inductor branch resistance", "ohm", 1), ("l1", "stage 1 inductor", "nH", 1e9),
-    ("a1", "stage 1 conductive cubic", "1/V2", 1), ("b1", "stage 1 reactive cubic", "1/V2", 1),
-    ("s1", "stage 1 saturation", "V", 1),
-    ("gm2", "stage 2 transconductance", "mS", 1e3), ("tau2", "stage 2 pole", "ps", 1e12),
-    ("g2", "stage 2 load conductance", "mS", 1e3), ("c2", "stage 2 load capacitance", "fF", 1e15),
-    ("r2", "stage 2 inductor branch resistance", "ohm", 1), ("l2", "stage 2 inductor", "nH", 1e9),
-    ("a2", "stage 2 conductive cubic", "1/V2", 1), ("b2", "stage 2 reactive cubic", "1/V2", 1),
-    ("s2", "stage 2 saturation", "V", 1),
+) + tuple(
+    (f"{name}{stage}", f"stage {stage} {about}", unit, scale)
+    for stage in (1, 2) for name, about, unit, scale in STAGE
+) + (
     ("gm3", "follower transconductance", "mS", 1e3), ("tau3", "follower pole", "ps", 1e12),
     ("go3", "follower output conductance", "mS", 1e3), ("co3", "follower output capacitance", "fF", 1e15),
     ("a3", "follower conductive cubic", "1/V2", 1), ("b3", "follower reactive cubic", "1/V2", 1),

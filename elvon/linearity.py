@@ -72,3 +72,11 @@ def iip3_dbm(input_dbm, im3_dbc):
     if not im3_dbc < 0:
         raise MeasureError(f"IM3 of {im3_dbc:.3g} dBc is not below the tones")
     return float(input_dbm - im3_dbc / 2.0)
+
+
+def record_iip3(time, source, output, low, high, start, stop):
+    """IIP3 and the output's tones from a source and an output record."""
+    drive = two_tone(time, source, low, high, start, stop)
+    tones = two_tone(time, output, low, high, start, stop)
+    power = available_power_dbm(min(drive.low, drive.high))
+    return iip3_dbm(power, tones.im3_dbc()), power, tones

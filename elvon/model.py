@@ -418,12 +418,8 @@ def noise_figure_at(folder, name, frequency):
 
 def iip3_from(folder, name):
     data = folder.load(name, ["time", "v(vs)", "v(rfout)"])
-    source = linearity.two_tone(data["time"], np.real(data["v(vs)"]), TONE_LOW, TONE_HIGH,
-                                *TONE_WINDOW)
-    output = linearity.two_tone(data["time"], np.real(data["v(rfout)"]), TONE_LOW, TONE_HIGH,
-                                *TONE_WINDOW)
-    power = linearity.available_power_dbm(min(source.low, source.high))
-    return linearity.iip3_dbm(power, output.im3_dbc())
+    return linearity.record_iip3(data["time"], np.real(data["v(vs)"]), np.real(data["v(rfout)"]),
+                                 TONE_LOW, TONE_HIGH, *TONE_WINDOW)[0]
 
 
 def report_figures(report, folder):

@@ -117,11 +117,10 @@ class Runs:
 
 def probe(data, node):
     """Name of the one node voltage in data whose path ends in node."""
-    names = sorted(name for name in data if name.startswith("v(") and name.endswith(f".{node})"))
-    if len(names) != 1:
-        found = ", ".join(names) or "none"
-        raise PlotError(f"expected one vector ending in .{node}), found {found}")
-    return names[0]
+    try:
+        return post.inner_node(data, f".{node}")
+    except rf.MeasureError as error:
+        raise PlotError(str(error)) from error
 
 
 def sample_runs(corner, count):

@@ -16,13 +16,12 @@ import math
 import os
 import pathlib
 import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from elvon import linearity, wave
+from elvon import linearity, model, wave
 from elvon.raw import RawError, read_raw
 from elvon.rf import MeasureError
 
@@ -38,7 +37,6 @@ STRETCH_IIP3 = -10.0
 SWEEP_DBM       = [-50.0 + 2.5 * k for k in range(17)]
 TRANSISTOR_DBM  = (-45.0, -35.0, -25.0, -20.0)
 TRANSISTOR_P1DB_DBM = (-40.0, -20.0, -16.0, -13.0, -11.0, -9.0, -7.0)
-DECK_MINUTES    = 20
 WORKERS         = 4
 
 
@@ -88,12 +86,7 @@ def model_deck(title, points):
 
 def run(folder, deck, text):
     (folder / deck).write_text(text)
-    result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True,
-                            timeout=DECK_MINUTES * 60)
-    log = result.stdout + result.stderr
-    (folder / (pathlib.Path(deck).stem + ".log")).write_text(log)
-    if result.returncode != 0 or "error" in log.lower():
-        raise MeasureError(f"{folder.name}/{deck}: ngspice failed, see its log")
+    model.run_deck(folder, deck)
 
 
 # ---------------------------------------------------------------------------
@@ -102,10 +95,9 @@ def run(folder, deck, text):
 
 def iip3_of(path, low, high):
     data = read_raw(path, ["time", "v(vs)", "v(rfout)"])
-    source = linearity.two_tone(data["time"], np.real(data["v(vs)"]), low, high, *WINDOW)
-    output = linearity.two_tone(data["time"], np.real(data["v(rfout)"]), low, high, *WINDOW)
-    power = linearity.available_power_dbm(min(source.low, source.high))
-    return linearity.iip3_dbm(power, output.im3_dbc()), output
+    iip3, _, output = linearity.record_iip3(data["time"], np.real(data["v(vs)"]),
+                                            np.real(data["v(rfout)"]), low, high, *WINDOW)
+    return iip3, output
 
 
 def tone_gain_db(path, frequency):
@@ -211,9 +203,8 @@ def transistor_deck(template, name, first_dbm, second_dbm, first_hz):
 def _output_dbm(path):
     """Input power, output tone and output IM3 in dBm into 50 ohm."""
     data = read_raw(path, ["time", "v(vs)", "v(rfout)"])
-    source = linearity.two_tone(data["time"], np.real(data["v(vs)"]), 3.95e9, 4.05e9, *WINDOW)
-    output = linearity.two_tone(data["time"], np.real(data["v(rfout)"]), 3.95e9, 4.05e9, *WINDOW)
-    power = linearity.available_power_dbm(min(source.low, source.high))
+    _, power, output = linearity.record_iip3(data["time"], np.real(data["v(vs)"]),
+                                             np.real(data["v(rfout)"]), 3.95e9, 4.05e9, *WINDOW)
 
     # the 2 Vout convention of the gain rows: the tone that a matched 50 ohm load would get
     def dbm(peak):
@@ -328,7 +319,7 @@ def main(argv):
             jobs = {corner: pool.submit(sweep_corner, folder) for corner, folder in folders.items()}
             results = {corner: job.result() for corner, job in jobs.items()}
         model, transistors, compression = two_tone_curve(folders["tt"])
-    except (MeasureError, RawError, OSError, subprocess.TimeoutExpired) as error:
+    except (MeasureError, RawError, model.RunError, OSError) as error:
         print(f"elvon.sweeps: {' '.join(str(error).split())}", file=sys.stderr)
         return 1
 
