@@ -10,7 +10,7 @@ MAIN     := signoff/elvon.toml
 
 export PATH := $(BIN):$(PATH)
 
-.PHONY: all venv pytest signoff signoff-all pending figures datasheet test clean
+.PHONY: all venv pytest signoff signoff-all pending figures datasheet test clean coils
 
 all: venv
 
@@ -33,11 +33,12 @@ $(VENV)/.done: requirements.txt
 pytest: venv
 	$(BIN)/python3 -m pytest -q tests
 
-# signoff exits 1 on SIGNOFF FAIL and 2 on ERROR, so either stops make
-signoff: venv
+# signoff exits 1 on SIGNOFF FAIL and 2 on ERROR, so either stops make.
+# Every configuration reads the drawn GDS, which is never committed.
+signoff: venv layout
 	signoff run $(MAIN)
 
-signoff-all: venv
+signoff-all: venv layout
 	@for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
 	    signoff run $$config || exit $$?; \
@@ -47,41 +48,53 @@ pending:
 	@echo "== signoff/pending: open items"
 	@cat signoff/pending
 
-test: pytest layout signoff-all pending
+test: pytest layout coil-check signoff-all pending
 
 # ---------------------------------------------------------------------------
 # Datasheet curves
 # ---------------------------------------------------------------------------
 
-# The curves and the datasheet's table cover every corner of $(MAIN) and the
-# mismatch samples of row gain_mismatch. FIGURE_SOURCE names the netlist of the runs
-# in each footer, and schematic adds --schematic. The PNGs are committed.
-FIGURE_SOURCE  ?= extracted core
-FIGURE_FLAGS   ?= $(if $(filter schematic,$(FIGURE_SOURCE)),--schematic)
-FIGURE_RUNS    := build/figures
+# The datasheet's table takes every row of both configurations from their
+# own runs, signoff/elvon.toml on the lumped coils and elvon_coils.toml on
+# the drawn coils' models, with the mismatch samples of row gain_mismatch.
+# The curves come from the drawn coils' runs. FIGURE_SOURCE names the
+# netlist of the runs in each footer, and schematic adds --schematic. The
+# PNGs are committed.
+FIGURE_SOURCE   ?= extracted core
+FIGURE_FLAGS    ?= $(if $(filter schematic,$(FIGURE_SOURCE)),--schematic)
+FIGURE_RUNS     := build/figures
+FIGURE_CONFIGS  := $(MAIN) signoff/elvon_coils.toml
+CURVE_CONFIG    := signoff/elvon_coils.toml
 
-figure_command = $(strip signoff sim $(MAIN) $(1) $(2) $(FIGURE_FLAGS))
+figure_command = $(strip signoff sim $(1) $(2) $(3) $(FIGURE_FLAGS))
+figure_folder  = $(FIGURE_RUNS)/$(basename $(notdir $(1)))/$(2)
 
 # signoff sim exits 1 when a row fails or is not measured, and the curves
 # are still wanted then. A run that left no raw file stops elvon.plots.
 define figure_run
-$(call figure_command,$(1),$(2)) -j 3 --out $(FIGURE_RUNS)/$(1) || test $$? -eq 1
-echo "$(call figure_command,$(1),$(2))" > $(FIGURE_RUNS)/$(1)/command
+$(call figure_command,$(1),$(2),$(3)) -j 4 --out $(call figure_folder,$(1),$(2)) || test $$? -eq 1
+echo "$(call figure_command,$(1),$(2),$(3))" > $(call figure_folder,$(1),$(2))/command
+endef
+
+define figure_runs
+$(call figure_run,$(1),ac,--samples 30)
+$(call figure_run,$(1),noise,--samples 0)
+$(call figure_run,$(1),stability,--samples 0)
+$(call figure_run,$(1),startup,--samples 0)
+$(call figure_run,$(1),function,--samples 0)
+$(call figure_run,$(1),linearity,--samples 0)
 endef
 
 figures: venv layout
-	$(call figure_run,ac,--samples 30)
-	$(call figure_run,noise,--samples 0)
-	$(call figure_run,stability,--samples 0)
-	$(call figure_run,startup,--samples 0)
-	$(call figure_run,function,--samples 0)
-	$(call figure_run,linearity,--samples 0)
-	$(BIN)/python3 -m elvon.plots $(MAIN) $(FIGURE_RUNS) doc/figures "$(FIGURE_SOURCE)"
+	$(call figure_runs,$(MAIN))
+	$(call figure_runs,signoff/elvon_coils.toml)
+	$(BIN)/python3 -m elvon.plots $(CURVE_CONFIG) $(FIGURE_RUNS)/$(basename $(notdir $(CURVE_CONFIG))) \
+	    doc/figures "$(FIGURE_SOURCE), drawn coils"
 
 # The electrical characteristics and the model's tables of doc/datasheet.rst,
 # from the runs of figures and model-sweeps.
 datasheet: figures model-sweeps layout-figures
-	$(BIN)/python3 -m elvon.datasheet $(MAIN) $(FIGURE_RUNS) build/model-sweeps doc
+	$(BIN)/python3 -m elvon.datasheet $(FIGURE_RUNS) build/model-sweeps doc $(FIGURE_CONFIGS)
 
 # ---------------------------------------------------------------------------
 # Block layouts
@@ -104,13 +117,53 @@ build/gds/%.gds: layout/%.py layout/kit/__init__.py
 	$(KLAYOUT) $<
 
 # the core places the drawn blocks
-build/gds/elvon_core.gds: $(filter-out build/gds/elvon_core.gds,$(GDS))
+build/gds/elvon_core.gds: $(filter build/gds/lna_%.gds,$(GDS))
 
 layout-figures: layout
 	@for cell in $(DRAWN); do \
 	    $(KLAYOUT) layout/kit/snapshot.py -rd gds=build/gds/$$cell.gds \
 	        -rd png=doc/figures/layout_$$cell.png || exit $$?; \
 	done
+
+# ---------------------------------------------------------------------------
+# Drawn coils
+# ---------------------------------------------------------------------------
+
+# Each coil_*.py draws one inductor2 at the geometry of cells/coils.spice.
+# coil_netlist.py writes the coil's own extracted netlist, which the coil
+# configurations simulate, with w, s and d from the kit's LVS deck and the
+# turns counted on the drawn TopMetal2.
+PYTHON_EXE     ?= /opt/eda/bin/python3
+COILS          := $(basename $(notdir $(wildcard layout/coil_*.py)))
+COIL_NETLISTS  := $(COILS:%=build/extracted_own/%.spice)
+
+layout: $(COIL_NETLISTS)
+
+$(COILS:%=build/gds/%.gds): layout/kit/coils.py cells/coils.spice
+
+build/extracted_own/%.spice: build/gds/%.gds layout/kit/coil_netlist.py
+	$(PYTHON_EXE) layout/kit/coil_netlist.py $< $@
+
+# signoff counts no capacitance inside the inductor2 model, so it refuses
+# the own netlists and runs no coil row on them. coil-check stands in: the
+# model's capacitance at each drawn geometry against half of Magic's, and
+# each coil's bench on its own netlist against the rows' limits.
+.PHONY: coil-check
+
+coil-check: venv layout
+	@for cell in $(COILS); do \
+	    $(BIN)/python3 layout/kit/coil_check.py build/gds/$$cell.gds build/extracted_own/$$cell.spice || exit $$?; \
+	done
+
+# ---------------------------------------------------------------------------
+# Coil values
+# ---------------------------------------------------------------------------
+
+# Rewrites the generated block of cells/coils.spice from the coil model at
+# each geometry and writes the coil record. Run it after every change of a
+# coil's geometry; the result is committed.
+coils: venv
+	$(BIN)/python3 -m elvon.coils cells/coils.spice doc/coils.rst
 
 # ---------------------------------------------------------------------------
 # Corner crossings
@@ -128,12 +181,12 @@ crossings: venv
 	$(BIN)/python3 -m elvon.crossings $(CROSSINGS) build/crossings/spec/values.csv doc/crossings.rst
 
 # ---------------------------------------------------------------------------
-# Records on the model and the off-core inductors
+# Records on the model and the coil sweep
 # ---------------------------------------------------------------------------
 
 # Both run outside CI. model-sweeps fits the model at every corner with the
 # model bench and then sweeps it across the band; inductor-sweep runs the
-# whole-LNA benches on the extracted core with the inductors moved.
+# whole-LNA benches on the extracted core with the drawn coils moved.
 .PHONY: model-sweeps inductor-sweep
 
 model-sweeps: venv layout

@@ -3,7 +3,6 @@ ELVON ac: gain, ripple and input match, 1 to 10 GHz
 * ac.sp   small-signal gain and S11 of the whole LNA
 * ---------------------------------------------------------------------------
 
-.include ../cells/inductor_q10.spice
 .include ../cells/elvon_core.spice
 .include ../cells/elvon_lna.spice
 
@@ -23,14 +22,9 @@ XDUT  vdd 0 rfin rfout pd elvon_lna
 XCL   rfout 0   cap_cmim w=10u l=10u
 XRL   rfout 0 0 rppd w=0.5u l=3.6u b=0
 
-* The constant-gm loop also has a zero-current state, so its nodes start
-* near the working one. The line stays in the deck, where signoff renames
-* the nodes for the flat extracted core.
-.nodeset v(xdut.xcore.xbias.ng)=0.44 v(xdut.xcore.xbias.pg)=0.69 v(xdut.xcore.xbias.su)=0
-
 .control
 op
-write op.raw vdd#branch
+write op.raw vdd#branch l.xdut.xls.xl.lmain#branch
 ac lin 181 1e9 10e9
 write ac.raw v(port) v(rfout) v(rfin) v(xdut.xcore.d1) v(xdut.xcore.d3)
 .endc

@@ -3,7 +3,6 @@ ELVON block_bias: start-up of lna_bias on power-down release, with its real stag
 * block_bias.sp   start-up of the constant-gm bias
 * ---------------------------------------------------------------------------
 
-.include ../cells/inductor_q10.spice
 .include ../cells/lna_bias.spice
 .include ../cells/lna_cg.spice
 .include ../cells/lna_cascode.spice
@@ -24,9 +23,9 @@ CBLK  port rfin    10n
 CPAD  rfin 0       150f
 
 * stages with their inductors, as in elvon_lna
-XLS   rfin 0       inductor_q10 l={7n * lscale}  q={lq}
-XL1   vdd  ld1     inductor_q10 l={26n * lscale} q={lq}
-XL2   vdd  ld2     inductor_q10 l={4.4n * lscale} q={lq}
+XLS   rfin 0       coil_ls
+XL1   vdd  ld1     coil_l1
+XL2   vdd  ld2     coil_l2
 XCG   vdd 0 rfin d1 ld1 vb1        lna_cg
 XCAS  vdd 0 d1 d3 ld2 vb2 vb3      lna_cascode
 XFOL  vdd 0 d3 rfout vb4 vg4       lna_follower

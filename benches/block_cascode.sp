@@ -3,7 +3,6 @@ ELVON block_cascode: stagger peak of lna_cascode between its real bias, first st
 * block_cascode.sp   gain peak of the cascode stage
 * ---------------------------------------------------------------------------
 
-.include ../cells/inductor_q10.spice
 .include ../cells/lna_bias.spice
 .include ../cells/lna_cg.spice
 .include ../cells/lna_follower.spice
@@ -19,12 +18,12 @@ CBLK  port rfin    10n
 CPAD  rfin 0       150f
 
 * stage 1 with its source inductor and load, as in elvon_lna
-XLS   rfin 0       inductor_q10 l={7n * lscale}  q={lq}
-XL1   vdd  ld1     inductor_q10 l={26n * lscale} q={lq}
+XLS   rfin 0       coil_ls
+XL1   vdd  ld1     coil_l1
 XCG   vdd 0 rfin d1 ld1 vb1        lna_cg
 
 * stage under test
-XL2   vdd  ld2     inductor_q10 l={4.4n * lscale} q={lq}
+XL2   vdd  ld2     coil_l2
 XDUT  vdd 0 d1 d3 ld2 vb2 vb3      lna_cascode
 
 * follower and mixer input

@@ -3,7 +3,6 @@ ELVON block_cg: input match of lna_cg between its real bias and next stage
 * block_cg.sp   input match of the common-gate stage
 * ---------------------------------------------------------------------------
 
-.include ../cells/inductor_q10.spice
 .include ../cells/lna_bias.spice
 .include ../cells/lna_cascode.spice
 
@@ -17,15 +16,13 @@ RS    vs   port    50
 CBLK  port rfin    10n
 CPAD  rfin 0       150f
 
-* stage 1 with its source inductor and load
-* lscale and lq are corner parameters, so the crossing runs can move the
-* off-core inductors.
-XLS   rfin 0       inductor_q10 l={7n * lscale}  q={lq}
-XL1   vdd  ld1     inductor_q10 l={26n * lscale} q={lq}
+* stage 1 with its source coil and load
+XLS   rfin 0       coil_ls
+XL1   vdd  ld1     coil_l1
 XDUT  vdd 0 rfin d1 ld1 vb1        lna_cg
 
 * next stage, as in elvon_lna
-XL2   vdd  ld2     inductor_q10 l={4.4n * lscale} q={lq}
+XL2   vdd  ld2     coil_l2
 XCAS  vdd 0 d1 d3 ld2 vb2 vb3      lna_cascode
 
 * bias

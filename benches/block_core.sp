@@ -3,7 +3,6 @@ ELVON block_core: least gain of the drawn core with its inductors, pad and mixer
 * block_core.sp   band gain of elvon_core
 * ---------------------------------------------------------------------------
 
-.include ../cells/inductor_q10.spice
 
 * supply and power-down
 VDD   vdd 0 {vdd}
@@ -15,11 +14,10 @@ RS    vs   port    50
 CBLK  port rfin    10n
 CPAD  rfin 0       150f
 
-* inductors outside the core
-* lscale and lq are corner parameters, so the crossing runs can move them.
-XLS   rfin 0       inductor_q10 l={7n * lscale}  q={lq}
-XL1   vdd  ld1     inductor_q10 l={26n * lscale} q={lq}
-XL2   vdd  ld2     inductor_q10 l={4.4n * lscale} q={lq}
+* coils outside the core
+XLS   rfin 0       coil_ls
+XL1   vdd  ld1     coil_l1
+XL2   vdd  ld2     coil_l2
 
 XDUT  vdd 0 rfin rfout pd ld1 ld2  elvon_core
 
@@ -27,9 +25,9 @@ XDUT  vdd 0 rfin rfout pd ld1 ld2  elvon_core
 XCL   rfout 0      cap_cmim w=10u l=10u
 XRL   rfout 0 0    rppd w=0.5u l=3.6u b=0
 
-* The constant-gm loop also has a zero-current state. The nodeset stays in
-* the deck, where signoff renames the nodes for the flat extracted core.
-.nodeset v(xdut.xbias.ng)=0.44 v(xdut.xbias.pg)=0.69 v(xdut.xbias.su)=0
+* The constant-gm loop also has a zero-current state. The core is always
+* the flat extraction in this bench, so the loop nodes carry its names.
+.nodeset v(xdut.xbias_ng)=0.44 v(xdut.xbias_pg)=0.69 v(xdut.xbias_su)=0
 
 * A dead bias prints the supply current and no gain.
 .control

@@ -3,7 +3,6 @@ ELVON block_follower: gain of lna_follower between the cascode and the mixer inp
 * block_follower.sp   gain of the source follower at 4 GHz
 * ---------------------------------------------------------------------------
 
-.include ../cells/inductor_q10.spice
 .include ../cells/lna_bias.spice
 .include ../cells/lna_cg.spice
 .include ../cells/lna_cascode.spice
@@ -19,9 +18,9 @@ CBLK  port rfin    10n
 CPAD  rfin 0       150f
 
 * stages 1 and 2 with their inductors, as in elvon_lna
-XLS   rfin 0       inductor_q10 l={7n * lscale}  q={lq}
-XL1   vdd  ld1     inductor_q10 l={26n * lscale} q={lq}
-XL2   vdd  ld2     inductor_q10 l={4.4n * lscale} q={lq}
+XLS   rfin 0       coil_ls
+XL1   vdd  ld1     coil_l1
+XL2   vdd  ld2     coil_l2
 XCG   vdd 0 rfin d1 ld1 vb1        lna_cg
 XCAS  vdd 0 d1 d3 ld2 vb2 vb3      lna_cascode
 

@@ -7,7 +7,6 @@ ELVON headroom: saturation margin of every stage device, schematic only
 * renumbers, so this deck runs with --schematic only and no row of the
 * sign-off configuration reads it.
 
-.include ../cells/inductor_q10.spice
 .include ../cells/elvon_core.spice
 .include ../cells/elvon_lna.spice
 
@@ -27,8 +26,8 @@ XCL   rfout 0   cap_cmim w=10u l=10u
 XRL   rfout 0 0 rppd w=0.5u l=3.6u b=0
 
 * The constant-gm loop also has a zero-current state, so its nodes start
-* near the working one. The line stays in the deck, where signoff renames
-* the nodes for the flat extracted core.
+* near the working one. This bench runs on the schematic only, where the
+* loop nodes keep their hierarchical names.
 .nodeset v(xdut.xcore.xbias.ng)=0.44 v(xdut.xcore.xbias.pg)=0.69 v(xdut.xcore.xbias.su)=0
 
 .control

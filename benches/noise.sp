@@ -3,7 +3,6 @@ ELVON noise: noise figure from 3.1 to 5.0 GHz, 50 ohm source at 290 K
 * noise.sp   noise figure of the whole LNA and a resistor check
 * ---------------------------------------------------------------------------
 
-.include ../cells/inductor_q10.spice
 .include ../cells/elvon_core.spice
 .include ../cells/elvon_lna.spice
 
@@ -33,11 +32,6 @@ XRN   rn 0 0  rppd w=0.5u l=3.6u b=0
 * source twin: RS's instance temperature, alone
 ITS   0  ts   dc 0 ac 1
 RTS   ts 0    50 temp=-10.15
-
-* The constant-gm loop also has a zero-current state, so its nodes start
-* near the working one. The line stays in the deck, where signoff renames
-* the nodes for the flat extracted core.
-.nodeset v(xdut.xcore.xbias.ng)=0.44 v(xdut.xcore.xbias.pg)=0.69 v(xdut.xcore.xbias.su)=0
 
 .control
 op

@@ -3,7 +3,6 @@ ELVON stability: two-port S-parameters, 100 MHz to 20 GHz
 * stability.sp   Rollett K and delta with the mixer load inside
 * ---------------------------------------------------------------------------
 
-.include ../cells/inductor_q10.spice
 .include ../cells/elvon_core.spice
 .include ../cells/elvon_lna.spice
 
@@ -25,11 +24,6 @@ XDUT  vdd 0 rfin rfout pd elvon_lna
 * mixer input, inside the two-port
 XCL   rfout 0   cap_cmim w=10u l=10u
 XRL   rfout 0 0 rppd w=0.5u l=3.6u b=0
-
-* The constant-gm loop also has a zero-current state, so its nodes start
-* near the working one. The line stays in the deck, where signoff renames
-* the nodes for the flat extracted core.
-.nodeset v(xdut.xcore.xbias.ng)=0.44 v(xdut.xcore.xbias.pg)=0.69 v(xdut.xcore.xbias.su)=0
 
 .control
 op

@@ -3,7 +3,6 @@ ELVON startup: supply ramp, power-down and release of the bias
 * startup.sp   bias start-up, power-down current and supply power
 * ---------------------------------------------------------------------------
 
-.include ../cells/inductor_q10.spice
 .include ../cells/elvon_core.spice
 .include ../cells/elvon_lna.spice
 

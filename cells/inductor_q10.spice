@@ -1,16 +1,34 @@
 * ---------------------------------------------------------------------------
-* inductor_q10.spice   lumped spiral inductor, Q near 10 in band
+* inductor_q10.spice   lumped coil, Q of 10, drawn coil's branches
 * ---------------------------------------------------------------------------
 
-* A parallel loss of 508 ohm/nH against a series loss of 1.20 ohm/nH holds Q
-* between 10.0 and 10.3 from 3.1 to 5.0 GHz, and keeps the DC resistance low
-* enough that the VB1 replica can copy it. Ideal elements are used here on
-* purpose: the inductors stay outside the drawn core. The crossing runs set
-* q below 10, which scales both losses by 10/q. srf places a self-resonance
-* with a shunt capacitance across the coil; 0 leaves it out.
-.subckt inductor_q10 A B l=1n q=10 srf=0
-Lcore   A    mid  {l}
-Rpar    A    mid  {508 * l / 1n * q / 10}
-Rser    mid  B    {1.20 * l / 1n * 10 / q}
-Cself   A    B    {srf > 0 ? 1 / (39.4784176 * srf * srf * l) : 0}
+* The series branch carries the drawn coil's DC resistance, with the metal's
+* temperature coefficient, and a parallel loss that brings its Q to q at
+* 4 GHz. The oxide and substrate branches at each end and the capacitance
+* across the coil are the drawn coil's own, so the lumped coil resonates
+* where the drawn one does. Ideal elements are used on purpose: the coils
+* stay outside the drawn core.
+.subckt inductor_q10 A B l=1n rdc=1 cox=1f rsub=1k csub=1f cacross=1f q=10
+
+* parallel loss for a Q of q at 4 GHz
+.param wl    = {25.1327412e9 * l}
+.param rpar  = {wl / (1 / q - rdc / wl)}
+
+* A coil whose DC loss alone holds its Q under q cannot be brought to q.
+Iinductor_q10_dc_loss_above_q A A dc {rpar > 0 ? 0 : sqrt(-1)}
+
+* series branch
+Lmain   A   n1   {l}
+Rpar    A   n1   {rpar}
+Rdc     n1  B    {rdc}  tc1=3.8e-3
+
+* shunt branches
+Cacross A   B    {cacross}
+CoxA    A   sa   {cox}
+RsubA   sa  0    {rsub}
+CsubA   sa  0    {csub}
+CoxB    B   sb   {cox}
+RsubB   sb  0    {rsub}
+CsubB   sb  0    {csub}
+
 .ends inductor_q10

@@ -31,10 +31,13 @@ XMD2  NG  PD  VSS VSS  sg13_lv_nmos w=1u   l=0.13u ng=1
 
 * VB1 replica, 1/64 of M1
 * Width trimmed above 1 um to cancel the narrow-width shift against the
-* 2 um fingers of M1. XRS1 is 64 x 8.4 ohm for the DC drop across Ls.
+* 2 um fingers of M1. XRS1 is 64 x 5.33 ohm, the DC resistance of the drawn
+* Ls, so M1's source and the replica's sit at the same voltage. It is rsil
+* because its 3100 ppm/K follows the coil metal's 3800 ppm/K, where rppd's
+* 170 ppm/K would starve M1 by some 7 percent at 85 C.
 XMP3  R1  PG  VDD VDD  sg13_lv_pmos w=8u   l=0.5u  ng=1 m=4
 XMR1  R1  R1  S1  VSS  sg13_lv_nmos w=1.11u l=0.13u ng=1
-XRS1  S1  VSS VSS      rppd         w=1u   l=1.8u  b=0
+XRS1  S1  VSS VSS      rsil         w=1u   l=48.4u b=0
 
 * VB2 replica, 31 uA into 1/27 of M2
 * M2 runs near 23 uA/um at tt, where the third-order term of its

@@ -5,8 +5,11 @@
 .subckt lna_cg VDD VSS IN D1 LD1 VB1
 
 * CG device M1, 64 um at 4.0 mA
-* Eight RF instances of four 2 um fingers keep the kit's fixed outer gate
-* resistance near 5 ohm in parallel, as the drawn fingers will have it.
+* Eight RF instances of four 2 um fingers give 6.7 ohm of gate resistance
+* in parallel, 5.0 of it the kit's fixed outer part. The 32 drawn fingers
+* extract as 32 one-finger instances at 95 ohm each, 3.0 ohm in parallel,
+* so the schematic's noise is the higher of the two. Each drawn finger has
+* its gate contact on one side only, which the kit's card does not model.
 * gm + gmb near 30 mS gives Rin near 40 ohm with ro and Z(D1) counted.
 XM1a  D1 VB1 IN VSS  sg13_lv_nmos w=8u l=0.13u ng=4 rfmode=1
 XM1b  D1 VB1 IN VSS  sg13_lv_nmos w=8u l=0.13u ng=4 rfmode=1

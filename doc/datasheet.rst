@@ -7,11 +7,11 @@ ELVON wideband LNA for MB-OFDM band group 1, datasheet
 
 ELVON is a low-noise amplifier IP in IHP SG13G2 for band group 1 of an MB-OFDM ultra-wideband receiver. It gives at least 11 dB of flat gain from 3.1 to 5.0 GHz (2 Vout/Vs from a 50 ohm source into the mixer input) on one 1.2 V supply. Two stages are tuned apart. A common-gate input stage (lna_cg) with a shunt-peaked load peaks at the low end of the band and sets the 50 ohm input match. A cascode stage (lna_cascode) peaks at the high end, so the product of the two is flat. A source follower (lna_follower) drives the mixer input, and a constant-gm bias (lna_bias) with start-up and power-down sets every stage current.
 
-The drawn core (elvon_core) holds the four blocks and the wires between them. The three inductors (Ls, L1, L2) stay outside the core and are the integrator's, as are the pad and its ESD.
+The drawn core (elvon_core) holds the four blocks and the wires between them. The three coils (Ls, L1, L2) are drawn as cells of their own, coil_ls, coil_l1 and coil_l2, each the kit's symmetric octagonal inductor2 PCell on TopMetal2. They are placed beside the core and wired to its pins at integration (section 9). The pad and its ESD are the integrator's.
 
 ::
 
-            Ls (7 nH)         L1 (26 nH) to VDD       L2 (4.4 nH) to VDD
+            Ls (6.94 nH)      L1 (17.4 nH) to VDD     L2 (4.49 nH) to VDD
                |                   | LD1                     | LD2
    RFIN --+----+--[ lna_cg ]-------+ D1 --[ lna_cascode ]----+ D3 --[ lna_follower ]-- RFOUT
           |          | VB1                   | VB2 VB3                  | VB4 VG4
@@ -19,7 +19,7 @@ The drawn core (elvon_core) holds the four blocks and the wires between them. Th
        150 fF                         [ lna_bias ] <-- PD
                       '--------------------- elvon_core ----------------------'
 
-The top level elvon_lna (cells/elvon_lna.spice) is elvon_core with the three inductor models, and the Verilog-A model (model/elvon_lna.va, section 6) stands for it between RFIN and RFOUT.
+The top level elvon_lna (cells/elvon_lna.spice) is elvon_core with the three coils. Each configuration brings its own coils: lumped coils with a Q of 10 (cells/coils_lumped.spice) or the models of the drawn coils (cells/coils_drawn.spice), both from the geometry and values of cells/coils.spice. The Verilog-A model (model/elvon_lna.va, section 6) stands for the whole LNA between RFIN and RFOUT.
 
 2 Pins
 ======
@@ -37,7 +37,7 @@ The pins of the top level and of the drawn core are given below.
    * - VDD
      - yes
      - yes (TopMetal1, top edge)
-     - Supply, 1.2 V nominal. It also feeds L1 and L2.
+     - Supply, 1.2 V nominal. It also feeds coil_l1 and coil_l2.
    * - VSS
      - yes
      - yes (Metal5, left edge)
@@ -45,7 +45,7 @@ The pins of the top level and of the drawn core are given below.
    * - RFIN
      - yes
      - yes (TopMetal1, left edge)
-     - RF input from the pad. Ls goes from RFIN to VSS and carries the input stage's 4 mA.
+     - RF input from the pad. coil_ls joins RFIN to VSS and carries the input stage's 4.06 mA (tt).
    * - RFOUT
      - yes
      - yes (TopMetal1, left edge)
@@ -57,11 +57,11 @@ The pins of the top level and of the drawn core are given below.
    * - LD1
      - no
      - yes (TopMetal1, left edge)
-     - Load of the input stage. L1 goes from VDD to LD1.
+     - Load of the input stage. coil_l1 joins VDD to LD1.
    * - LD2
      - no
      - yes (Metal2, 1.2 um, left edge)
-     - Load of the cascode stage. L2 goes from VDD to LD2.
+     - Load of the cascode stage. coil_l2 joins VDD to LD2.
 
 3 Operating conditions
 ======================
@@ -107,47 +107,51 @@ Every figure of section 4 holds over the conditions below, which are the corners
      -
      - V
 
-The four corners are tt (1.2 V, 27 C), ss_hot_low (ss, 1.08 V, 85 C, resistors, capacitors and HBT wcs), ss_cold_low (ss, 1.08 V, -40 C, wcs) and ff_cold_high (ff, 1.32 V, -40 C, bcs). The mismatch row runs 30 fixed-seed process-and-mismatch samples at ss_hot_low.
+The four corners are tt (1.2 V, 27 C), ss_hot_low (ss, 1.08 V, 85 C, resistors, capacitors and HBT wcs), ss_cold_low (ss, 1.08 V, -40 C, wcs) and ff_cold_high (ff, 1.32 V, -40 C, bcs). The mismatch row runs 30 fixed-seed process-and-mismatch samples at ss_hot_low. The coils are at their nominal geometry at every corner, and the drawn coils' models follow the temperature of the corner.
 
 4 Electrical characteristics
 ============================
 
-The table gives every row of the specification and the project's own rows, with the least, typical (tt) and greatest figure over the corners where the row runs. Rows marked stretch gate nothing, and rows marked own are the project's. The source column says which netlist made the figure: the extracted core is elvon_core extracted from its layout with the inductor models attached, and the model is the Verilog-A model of section 6, fitted at each corner. Every figure comes from the runs named below the table, made by ``make datasheet``.
+Two configurations hold the rows, and both simulate elvon_core extracted from its layout. signoff/elvon.toml, whose specification limits are locked, attaches lumped coils with a Q of 10 at 4 GHz that carry the drawn coils' low-frequency inductance, DC resistance and oxide and substrate branches. signoff/elvon_coils.toml runs the same benches with the models of the drawn coils and holds every binding limit of the specification as a row of the project's own, with the noise figure at tt at most 4.0 dB.
+
+The table gives every row of both configurations, with the least, typical (tt) and greatest figure over the corners where the row runs. A row that both configurations hold is given from the one with the smaller margin to its limit, and the Coils column names it (worse). Where both give the same worst figure to the digits shown, the column reads both (equal) and the figures are the lumped coils'. A row held by one configuration alone is given from that one (only). Rows marked stretch gate nothing, and rows marked own are the project's. Row noise_figure_typical is a stretch row with the lumped coils and a binding row with the drawn coils. The Source column says which netlist made the figure: the extracted core with the coils of the configuration, or the Verilog-A model of section 6, fitted at each corner on signoff/elvon.toml. Every figure comes from the runs named below the table (``make figures`` and ``make model-sweeps``), and ``make datasheet`` writes the table.
 
 .. include:: datasheet_rows.rst
+
+With the drawn coils the IIP3 at tt is -5.24 dBm, against -3.96 dBm with the lumped coils. It misses the retune's target of -5 dBm, which row iip3_target_typical holds on the lumped coils only, and the miss stands in signoff/pending (section 10). The drawn coils lower the noise figure by 0.12 to 0.16 dB at every corner and give 0.17 dB more least gain at ss_cold_low, while the lumped coils give the better IIP3 at every corner.
 
 5 Typical curves
 ================
 
-The curves below come from the same runs as section 4 (``make figures``), on the extracted core. Each figure's footer names its run.
+The curves below come from the runs of section 4 on signoff/elvon_coils.toml, the extracted core with the models of the drawn coils, which is the nearer of the two configurations to the coils as drawn. Each figure's footer names its run, and the curves of the lumped coils are not drawn.
 
 .. figure:: figures/gain_corners.png
 
-   Gain and S11 at the four corners, extracted core.
+   Gain and S11 at the four corners, extracted core with the drawn coils (``signoff sim signoff/elvon_coils.toml ac --samples 30``).
 
 .. figure:: figures/noise_corners.png
 
-   Noise figure over the band at the four corners, extracted core.
+   Noise figure over the band at the four corners, extracted core with the drawn coils (``signoff sim signoff/elvon_coils.toml noise --samples 0``).
 
 .. figure:: figures/stages.png
 
-   The two staggered stages (RFIN to D1, D1 to D3) and their product at tt, extracted core.
+   The two staggered stages (RFIN to D1, D1 to D3) and their product at tt, extracted core with the drawn coils (``signoff sim signoff/elvon_coils.toml ac --samples 30``).
 
 .. figure:: figures/stability.png
 
-   Rollett K and the size of delta from 0.1 to 20 GHz at the four corners, extracted core.
+   Rollett K and the size of delta from 0.1 to 20 GHz at the four corners, extracted core with the drawn coils (``signoff sim signoff/elvon_coils.toml stability --samples 0``).
 
 .. figure:: figures/startup.png
 
-   Supply current through the 100 us supply ramp, power-down and its release at tt, extracted core.
+   Supply current through the 100 us supply ramp, power-down and its release at tt, extracted core with the drawn coils (``signoff sim signoff/elvon_coils.toml startup --samples 0``).
 
 .. figure:: figures/mismatch.png
 
-   Gain at 4 GHz in the 30 fixed-seed process-and-mismatch samples at ss_hot_low, extracted core.
+   Gain at 4 GHz in the 30 fixed-seed process-and-mismatch samples at ss_hot_low, extracted core with the drawn coils (``signoff sim signoff/elvon_coils.toml ac --samples 30``).
 
 .. figure:: figures/model_two_tone.png
 
-   Output tone and IM3 against input power at 3.95 and 4.05 GHz at tt: the model as lines, the extracted core as points (``make model-sweeps``).
+   Output tone and IM3 against input power at 3.95 and 4.05 GHz at tt, the model as lines and the extracted core with the lumped coils as points (``signoff sim signoff/elvon.toml model --samples 0`` and elvon/sweeps.py, ``make model-sweeps``).
 
 6 Model
 =======
@@ -176,16 +180,16 @@ The loads of stage 1 (D1) and stage 2 (D3) are each a conductance g and capacita
 6.2 Fit
 -------
 
-The model bench (``signoff sim signoff/elvon.toml model``, and in CI every ``signoff run``) fits every parameter at each corner from block runs alone, never from the whole-LNA runs that it compares the model with.
+The model bench (``signoff sim signoff/elvon.toml model``, and in CI every ``signoff run`` of signoff/elvon.toml) fits every parameter at each corner from block runs alone, never from the whole-LNA runs that it compares the model with.
 
-- The small-signal run drives the four blocks in a chain with their real neighbours as loads, and senses the input current and each node. Each stage's gain from its input node to its output node is fitted from 2 to 7 GHz to gm / (1 + j omega tau) over its load, with l held at the drawn inductor value (the gain alone fixes only the ratios of the load). The input admittance gives gin, cin, rls, lin and gds1. The follower's gain, its output admittance (from a test current into RFOUT with the source off) and the load's own admittance give gm3, tau3, go3 and co3.
+- The small-signal run drives the four blocks in a chain with their real neighbours as loads, and senses the input current and each node. Each stage's gain from its input node to its output node is fitted from 2 to 7 GHz to gm / (1 + j omega tau) over its load, with l held at the coil's low-frequency value from cells/coils.spice (the gain alone fixes only the ratios of the load). The input admittance gives gin, cin, rls, lin and gds1. The follower's gain, its output admittance (from a test current into RFOUT with the source off) and the load's own admittance give gm3, tau3, go3 and co3.
 - The two-tone run (3.95 and 4.05 GHz, -35 dBm each) gives the tones and IM3 sidebands at every node. Each stage's cubic a + jb is the IM3 that the stage adds, after the IM3 at its input is passed on linearly, referred to its internal node. The IM3 of the first cut is made in the cascode stage and the follower, and each stage's term is fitted from its own products.
 - The one-tone run at 4 GHz and -15 dBm, near the transistors' 1 dB compression point, gives each stage's large-signal gain against its fitted small-signal gain. Each stage's saturation s is the weakest that gives the stage that compression at the tone on its internal node, and its cubic a is refitted with it, so that the model gives both the measured IM3 at the two-tone drive and the measured compression at the large tone. A stage that compresses no more than its cubic alone gets no saturation (s of 100 V).
 - The noise runs give the output noise at D1, D3 and RFOUT. The four white densities are fitted one stage after another from the input, with the 50 ohm source (at 290 K) and the thermal noise of the mixer input counted as known.
 
 The block runs use each block's own extraction, because the core's extraction is flat and has no node between the blocks where a stage can be driven or sensed alone. The wire between the blocks is taken from the core's extraction: the capacitance on each net between blocks in the core less the same net in the blocks' own extractions is placed from that net to ground in the block runs, so the block runs carry the drawn wires and no estimate. The tables below list these wire capacitances.
 
-The bench then builds the model with OpenVAF in its own run folder, runs it (AC, noise, two-tone at 4 GHz), runs the whole extracted core the same way, and prints the model's peak gain against the transistors' (row model_agreement), the model's IIP3 (stretch row iip3), the model's least gain (row model_gain) and the size of the model's IIP3 less the transistors' (row model_iip3), with both noise figures at 3.1 and 5.0 GHz. The fit code (elvon/fit.py, elvon/model.py) has its cases in tests/test_fit.py.
+The bench then builds the model with OpenVAF in its own run folder, runs it (AC, noise, two-tone at 4 GHz), runs the whole extracted core with the lumped coils the same way, and prints the model's peak gain against the transistors' (row model_agreement), the model's IIP3 (stretch row iip3), the model's least gain (row model_gain) and the size of the model's IIP3 less the transistors' (row model_iip3), with both noise figures at 3.1 and 5.0 GHz. The fit code (elvon/fit.py, elvon/model.py) has its cases in tests/test_fit.py.
 
 6.3 Parameters
 --------------
@@ -195,17 +199,17 @@ The bench then builds the model with OpenVAF in its own run folder, runs it (AC,
 6.4 Across the band
 -------------------
 
-``make model-sweeps`` runs the fitted model of each corner from 3.1 to 5.0 GHz for the IIP3 and the one-tone 1 dB compression point, and checks both against the extracted core at 4 GHz and tt. The record is doc/model_sweeps.rst. The saturations are fitted at 4 GHz only, so the model's compression elsewhere in the band is an extrapolation, and the record gives the transistors' own at 4 GHz and tt beside it. At 4 GHz and tt the model's input P1dB is -17.5 dBm against the transistors' -17.0 dBm, and its IM3 at -20 dBm per tone is within 1.0 dB of theirs. Across the band the model's least IIP3 is -5.91, -10.48, -9.59 and -9.20 dBm at tt, ss_hot_low, ss_cold_low and ff_cold_high, each at 3.1 GHz, and its least input P1dB -18.2, -20.7, -17.9 and -17.0 dBm. At ss_hot_low the model's IIP3 is under -10 dBm from 3.1 to 3.6 GHz, while the stretch row iip3 judges it at 4 GHz alone.
+``make model-sweeps`` runs the fitted model of each corner from 3.1 to 5.0 GHz for the IIP3 and the one-tone 1 dB compression point, and checks both against the extracted core with the lumped coils at 4 GHz and tt. Its record is titled Model sweeps across the band. The saturations are fitted at 4 GHz only, so the model's compression elsewhere in the band is an extrapolation, and the record gives the transistors' own at 4 GHz and tt beside it. At 4 GHz and tt the model's input P1dB is -17.4 dBm against the transistors' -17.1 dBm. Its IM3 output is within 0.7 dB of theirs at -45 and -35 dBm per tone, 3.0 dB over at -25 dBm and 1.8 dB under at -20 dBm. Across the band the model's least IIP3 is -4.18, -9.56, -8.41 and -8.44 dBm at tt, ss_hot_low, ss_cold_low and ff_cold_high, at 3.2 GHz for ss_hot_low and at 3.1 GHz for the others, and its least input P1dB is -17.9, -19.9, -17.4 and -17.0 dBm. The stretch row iip3 judges the model at 4 GHz alone.
 
 7 Power-down and start-up
 =========================
 
-With PD low the constant-gm loop starts from its start-up circuit and sets every stage current. With PD high the bias loop and every mirror are off, and VB3 and VG4 are pulled low, so the cascode and the follower draw no current either. The start-up rows of section 4 give the supply current after a 100 us supply ramp and after PD release, the settling time from the release, the power and the current with PD high. At tt the LNA draws 8.35 mA (10.02 mW) and settles within 2 percent 0.71 us after PD is released (0.95 us at ss_cold_low), and with PD high it draws 8.4 nA (15.4 nA at ss_hot_low), from the runs of section 4 on the extracted core. The curves of section 5 show the start-up from the ramp, the power-down and the release. Every bench except the start-up bench begins from an operating point with a node set on the bias loop, because the loop also has a zero-current state. The start-up bench shows that the circuit leaves that state by itself, from the supply ramp and from the release of PD.
+With PD low the constant-gm loop starts from its start-up circuit and sets every stage current. With PD high the bias loop and every mirror are off, and VB3 and VG4 are pulled low, so the cascode and the follower draw no current either. The start-up rows of section 4 give the supply current after a 100 us supply ramp and after PD release, the settling time from the release, the power and the current with PD high. At tt the LNA draws 8.43 mA (10.11 mW) and settles within 2 percent 0.72 us after PD is released (0.97 us at ss_cold_low), and with PD high it draws 8.4 nA (15.4 nA at ss_hot_low), from the runs of section 4 on the extracted core. Both configurations give these figures to the digits shown, because the coils carry the same DC resistance in both. The curves of section 5 show the start-up from the ramp, the power-down and the release. Every bench except the start-up bench begins from an operating point with a node set on the bias loop, because the loop also has a zero-current state. The start-up bench shows that the circuit leaves that state by itself, from the supply ramp and from the release of PD.
 
 8 Layout
 ========
 
-Each block is drawn by a KLayout script in layout/ from the kit's parametric cells and has its own configuration in signoff/ (DRC clean, LVS matched, one row on its own bench). The core places the four blocks and draws the wires between them. The areas below are the bounding boxes that ``signoff run`` reports.
+Each block is drawn by a KLayout script in layout/ from the kit's parametric cells and has its own configuration in signoff/ (DRC clean, LVS matched, one row on its own bench). The core places the four blocks and draws the wires between them. Each coil is one inductor2 PCell at the geometry of cells/coils.spice, drawn by layout/coil_ls.py, coil_l1.py and coil_l2.py, with its pins on the PCell's TopMetal1 lead ends. The areas below are those that ``signoff run`` reports, the bounding box for the blocks and the core and the PCell's marker outline for the coils.
 
 .. list-table::
    :header-rows: 1
@@ -220,74 +224,129 @@ Each block is drawn by a KLayout script in layout/ from the kit's parametric cel
      - 95.7 by 63.2
      - 6048
    * - lna_follower
-     - 41.9 by 70.1
-     - 2940
+     - 42.3 by 70.1
+     - 2962
    * - lna_bias
-     - 102.2 by 110.6
-     - 11308
+     - 102.6 by 110.6
+     - 11352
    * - elvon_core
-     - 203.3 by 226.1
-     - 45966
+     - 203.7 by 226.1
+     - 46057
+   * - coil_ls
+     - 296.9 by 297.9
+     - 88447
+   * - coil_l1
+     - 275.8 by 276.8
+     - 76330
+   * - coil_l2
+     - 234.7 by 235.7
+     - 55309
 
-Most of each block is MIM capacitance for decoupling. The pictures are doc/figures/layout_{cell}.png (``make layout-figures``).
+The three coils take 220086 um2, almost five times the core, and the four cells together 266143 um2 before any space between them. Most of each block is MIM capacitance for decoupling. The pictures below are drawn from the GDS of each cell by ``make layout-figures`` (doc/figures/layout_{cell}.png), and they show the drawn layout, not a simulation.
 
 .. figure:: figures/layout_elvon_core.png
 
-   The drawn core.
+   The drawn core, elvon_core (``make layout-figures``, drawn layout).
+
+.. figure:: figures/layout_coil_ls.png
+
+   The drawn Ls, coil_ls, 5 turns of 8 um (``make layout-figures``, drawn layout).
+
+.. figure:: figures/layout_coil_l1.png
+
+   The drawn L1, coil_l1, 9 turns of 4 um (``make layout-figures``, drawn layout).
+
+.. figure:: figures/layout_coil_l2.png
+
+   The drawn L2, coil_l2, 4 turns of 4 um (``make layout-figures``, drawn layout).
 
 9 Integration
 =============
 
-The three inductors are not part of the IP. The design and every figure of this datasheet assume the values below, each with a Q near 10 over the band (cells/inductor_q10.spice: 508 ohm/nH in parallel, 1.20 ohm/nH in series).
+The IP is elvon_core and the three drawn coils, which are placed beside the core and wired to its pins as the table below gives. Each coil is the kit's inductor2 with TopMetal2 turns and TopMetal1 crossings, and the figures are at 27 C with the coil's cold end grounded.
 
 .. list-table::
    :header-rows: 1
 
-   * - Inductor
+   * - Coil
+     - Cell
      - Between
-     - Value (nH)
-     - DC current (mA, tt)
+     - w, s (um)
+     - Inner d (um)
+     - Turns
+     - Low-frequency L (nH)
+     - DC resistance (ohm)
+     - Self-resonance (GHz)
+     - Area (um2)
    * - Ls
+     - coil_ls
      - RFIN and VSS
-     - 7
-     - 4.0
+     - 8, 2.1
+     - 140
+     - 5
+     - 6.94
+     - 5.33
+     - 10.33
+     - 88447
    * - L1
+     - coil_l1
      - VDD and LD1
-     - 26
-     - 4.0
+     - 4, 2.1
+     - 110
+     - 9
+     - 17.44
+     - 19.05
+     - 7.65
+     - 76330
    * - L2
+     - coil_l2
      - VDD and LD2
-     - 4.4
-     - 0.9
+     - 4, 2.1
+     - 130
+     - 4
+     - 4.49
+     - 8.22
+     - 17.56
+     - 55309
 
-The VB1 replica of lna_bias copies the 8.4 ohm of Ls's DC resistance, so Ls should keep a DC resistance near that value. ``make inductor-sweep`` runs the function, ac, noise, stability and linearity benches on the extracted core at the four corners with the three inductors together at 0.9 and 1.1 times their value and with a self-resonance at 10 and 7 GHz (a shunt capacitance across each coil), 24 cases in all. The record is doc/inductors.rst. Its outcome sets the requirements below.
+The effective inductance (Im Z / omega) and Q in the band are given below.
 
 .. list-table::
    :header-rows: 1
 
-   * - Requirement on Ls, L1 and L2
-     - Value
-     - What the sweep shows
-   * - Tolerance of the value
-     - within 10 percent
-     - Every row of the specification holds at 0.9 and 1.1 times. The project's own IIP3 row falls to -10.25 dBm at ss_cold_low with 0.9 times.
-   * - Q in band
-     - 10 or more
-     - The design and every figure assume a Q near 10.
-   * - Self-resonance
-     - 10 GHz or above
-     - Every row of the specification holds with a self-resonance at 10 GHz, also at 0.9 and 1.1 times. At 7 GHz the ripple reaches 4.05 to 5.20 dB at every corner, against the specification's 3 dB. The project's own IIP3 row falls to -10.52 dBm at ss_hot_low with 1.1 times and 10 GHz.
+   * - Coil
+     - L at 3.1, 4, 5 GHz (nH)
+     - Q at 3.1, 4, 5 GHz
+   * - Ls
+     - 7.36, 7.85, 8.66
+     - 10.5, 9.8, 8.4
+   * - L1
+     - 20.26, 22.93, 27.95
+     - 6.0, 4.9, 3.5
+   * - L2
+     - 4.43, 4.51, 4.64
+     - 7.7, 8.8, 9.6
 
-A self-resonance at 10 GHz is a shunt capacitance of 9.7 fF across L1, 36 fF across Ls and 58 fF across L2.
+Every coil figure comes from the coil model (cells/inductor2.spice) at the drawn geometry, written by ``make coils``, and no EM run of the drawn coils was made. The model is a physical pi model computed from the geometry and the SG13G2 stack. Against the kit vendor's 2-turn coil (w 12 um, s 3 um, d 200 um) it reads the inductance 6.6 percent over the vendor's EM run and 8.3 percent over the measured dies, the peak Q 1.4 and 9.0 percent under, and the self-resonance 12.7 and 1.2 percent over. Its capacitance may therefore be up to 26 percent low.
+
+L1 resonates at 7.65 GHz, under twice the band edge, because its own capacitance is part of the stage-1 tank, which peaks at 3.1 GHz with the drawn coils. Ls's capacitance is likewise part of the input match. A coil that is redrawn at another geometry moves the stagger and the match, so the coils must be used as drawn.
+
+The VB1 replica of lna_bias copies the DC drop of the drawn Ls (an rsil resistor of 64 times 5.33 ohm, whose 3100 ppm/K follows the 3800 ppm/K of TopMetal2), so that M1 draws 64 times the replica's current. The runs connect each coil straight to the core's pin, and no wire between a coil and the core is counted in any figure. Resistance added in series with Ls moves M1's current away from the replica's, and row m1_current already stands at 1.068 at ss_cold_low against its limit of 1.08, so the RFIN and VSS wires to coil_ls should be kept short and wide.
+
+``make inductor-sweep`` runs the function, ac, noise, stability and linearity benches on the extracted core with the drawn coils' models at the four corners, with the three coils' inductance at 0.9 and 1.1 times and their shunt capacitance at 0.9 and 1.35 times, which covers the model's stated error. In its record, ELVON coil sweep, every row of signoff/elvon_coils.toml that the coils bear on holds in all 16 cases except one. The IIP3 falls to -10.25 dBm at ss_cold_low with the inductance at 0.9 times, against the -10 dBm of row iip3_transistors (section 10). The sweep was not run again for this datasheet.
 
 The pad and ESD should stay near 150 fF, because they are part of the input match with Ls. The mixer input should look like 150 fF in parallel with 2 kohm, and the follower drives it DC-coupled.
 
 10 Verification state
 =====================
 
-Every row of section 4 is met at every corner where it runs, in the runs named there. In CI, ``.ci/run`` runs the pytest cases, builds the layouts and runs ``signoff run`` on signoff/elvon.toml, signoff/elvon_core.toml and the four block configurations. signoff/elvon.toml holds every row of section 4, the DRC and LVS of the drawn core, and the planted fault coupling_cap_tenth, which must fail row model_gain. The block and core configurations hold DRC, LVS and one row each, and lna_cg and lna_bias a planted fault of their own.
+Every row of section 4 is met at every corner where it runs, in the runs named there. Those are ``signoff sim`` runs, which judge the rows but not DRC, LVS, extraction or the planted faults, and no ``signoff run`` was made for this datasheet.
 
-The items below are open and stand in signoff/pending, which CI prints. Each is a case outside the corners of the specification, run by a make target outside CI, where the project's own IIP3 row (-10 dBm on the transistors) misses.
+In CI, ``.ci/run`` calls ``make test``, which runs the pytest cases, builds the layouts and the coils' own netlists, runs ``make coil-check`` and then ``signoff run`` on every configuration in signoff/ (elvon.toml, elvon_coils.toml, elvon_core.toml, the four blocks and the three coils), and prints signoff/pending. signoff/elvon.toml holds the rows of section 4 on the lumped coils, the model bench and the planted fault coupling_cap_tenth, which must fail row model_gain. signoff/elvon_coils.toml holds the rows on the drawn coils' models. The block and core configurations hold DRC, LVS and one row each, and lna_cg and lna_bias a planted fault of their own.
+
+Each coil configuration (signoff/coil_l1.toml and the others) holds DRC and LVS by the kit's deck, which compares the turns that it reads from the drawn metal with the schematic's, and two rows that hold the coil's inductance and self-resonance within 3 percent of cells/coils.spice. signoff cannot run its extraction check or these rows on the coil's own netlist. It counts only plain R and C lines and takes inductor2 for a kit device, so it finds 0 fF where Magic finds 66.96 fF (L1), 28.7 fF (L2) and 87.5 fF (Ls). Both items stand in signoff/pending as limits of the tool, so the coil configurations end open and not passed. ``make coil-check`` stands in for them. It holds the model's capacitance at the drawn sizes (117, 70.7 and 147 fF) to at least half of Magic's and runs each coil's bench on its own netlist against the rows' 0.97 to 1.03. The planted one-turn short of L1 is caught by LVS.
+
+The items below are open and stand in signoff/pending, which CI prints.
 
 .. list-table::
    :header-rows: 1
@@ -295,20 +354,34 @@ The items below are open and stand in signoff/pending, which CI prints. Each is 
    * - Item
      - Case
      - Figure
-     - Record
+     - Limit
+   * - retune_noise_target
+     - The retune's noise target, extracted core, runs of section 4
+     - 3.74 dB at tt and 4.83 dB at ss_hot_low (lumped coils), 3.60 and 4.67 dB (drawn coils)
+     - 3.5 dB at tt, 4.5 dB at every corner
+   * - retune_iip3_target
+     - The retune's IIP3 target, extracted core, runs of section 4
+     - -9.09 dBm at ss_hot_low (lumped coils), -9.34 dBm at ss_cold_low and -5.24 dBm at tt (drawn coils)
+     - -8 dBm at every corner, -5 dBm at tt
    * - crossing_iip3_rc_bcs
-     - ss, 85 C, 1.08 V, res and cap bcs, schematic
-     - -11.51 dBm
-     - doc/crossings.rst
-   * - crossing_iip3_ff_rc_wcs
-     - ff, -40 C, 1.32 V, res and cap wcs, schematic
-     - -10.37 dBm
-     - doc/crossings.rst
+     - ss, 85 C, 1.08 V, res and cap bcs, schematic with the lumped coils (``make crossings``)
+     - -11.15 dBm
+     - -10 dBm (row iip3_transistors)
+   * - crossing_cascode_peak_l110
+     - ss_hot_low and ss_cold_low with the coils at 1.1 times, lna_cascode's own bench on the schematic with the lumped coils (``make crossings``)
+     - 4.60 and 4.59 GHz
+     - 4.7 to 5.7 GHz (row cascode_peak of lna_cascode)
    * - inductor_sweep_iip3
-     - ss_cold_low with the inductors at 0.9 times, and ss_hot_low at 1.1 times with a self-resonance at 10 GHz, extracted core
-     - -10.25 and -10.52 dBm
-     - doc/inductors.rst
+     - ss_cold_low with the drawn coils' inductance at 0.9 times, extracted core (``make inductor-sweep``)
+     - -10.25 dBm
+     - -10 dBm (row iip3_transistors)
+   * - coil_*:pex, coil_*:spec:*
+     - The coil configurations' extraction check and rows, which signoff cannot run on an own netlist
+     - none
+     - stand-in ``make coil-check``
 
-No row judges the IIP3 away from 4 GHz. On the model, ``make model-sweeps`` puts it under -10 dBm at ss_hot_low from 3.1 to 3.6 GHz (-10.48 dBm at 3.1 GHz), and the transistors were not run there.
+The crossing and sweep items are cases outside the corners of the specification, taken from the records ELVON crossings and ELVON coil sweep. Neither ``make crossings`` nor ``make inductor-sweep`` was run again for this datasheet. The three attempts at each retune target are recorded in the ELVON design notes, section 21 (Amplifier on the drawn coils). L2's own shunt capacitance lowers the cascode's peak by some 0.2 GHz against the ideal 4.4 nH for which the window of row cascode_peak was set, and the whole LNA holds every row but the IIP3 one with the coils at 1.1 times.
 
-The following are not checked by any run of the project: the kit's density and antenna rules (signoff runs them only on cells marked for density), electromigration and IR drop, and the supply current of the model, which the model does not have. The mismatch row gain_mismatch runs on the extracted core like every row of signoff/elvon.toml, where the specification names the schematic. The one-tone compression of the transistors is run only at 4 GHz and tt (doc/model_sweeps.rst), and the model's compression elsewhere is an extrapolation of saturations fitted at 4 GHz.
+No row judges the IIP3 away from 4 GHz. On the model, ``make model-sweeps`` puts the least IIP3 across the band at -9.56 dBm (ss_hot_low, 3.2 GHz), and the transistors were not run away from 4 GHz.
+
+The following are not checked by any run of the project: the kit's density and antenna rules (signoff runs them only on cells marked for density), electromigration and IR drop, the wires between the coils and the core, any EM run of the drawn coils, and the supply current of the model, which the model does not have. The mismatch row gain_mismatch runs on the extracted core in both configurations, where the specification names the schematic. The one-tone compression of the transistors is run only at 4 GHz and tt with the lumped coils (section 6.4), and the model's compression elsewhere is an extrapolation of saturations fitted at 4 GHz.

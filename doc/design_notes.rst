@@ -470,3 +470,465 @@ The model bench and its fit met the failures below on the way. Each is fixed in 
      - The block runs had no wires between the blocks, while elvon_lna still carried its estimates (20 fF on D1, 15 fF on D3). The model followed the block chain within 0.11 dB of IIP3. With the core drawn, the block runs carry the wire capacitance from the core's extraction, and elvon_lna has no estimate, so the two see the same circuit (peak error 0.05 dB and IIP3 difference 0.02 dB at tt).
    * - The model's input P1dB at 4 GHz and tt came out at -8.9 dBm against the transistors' -17.0 dBm (``make model-sweeps``), and at -20 dBm per tone its IM3 stood 9.6 dB under the transistors'.
      - The cubics, fitted at -35 dBm per tone, hold the small-signal IM3 but not the clipping of the cascode's output at D3, which swings 0.77 V at -13 dBm. A one-tone block run at -15 dBm now fits a saturation s to each stage. The first cut held the cubic's small-signal value under the saturation, which moved the IM3 at -35 dBm by the saturation's higher orders, and the model's IIP3 at ff_cold_high came out 0.95 dB over the transistors', against the 1 dB of row model_iip3. The cubic is now refitted with the saturation, so that the model gives the measured IM3 at the two-tone drive and the measured compression at the large tone (s2 of 0.38 V and s3 of 0.82 V at tt, none on stage 1). In ``make model-sweeps`` the model's gain against input power at 4 GHz and tt follows the transistors' within 0.32 dB from -40 to -7 dBm, with an input P1dB of -17.5 dBm against -17.0 dBm, and the IIP3 difference is 0.51 dB at most, at ff_cold_high.
+
+19 Current-carrying wires
+=========================
+
+Every wire that carries a stage's DC current is sized for 1.2 times its current at ff, 85 C and 1.32 V (the schematic's operating point, with room for the retune of the stage currents), at no more than 1 mA per um of width on Metal1 to Metal5, 0.3 mA per contact and 0.4 mA per Via1 to Via4 cut (SG13G2 process specification, section 2.15). TopMetal1 and TopVia1 are held to the specification's own 15 mA/um and 1.4 mA per cut. The stage currents are kept in layout/kit/__init__.py, and each script computes its widths and cut counts from them and stops if a drawn wire falls short.
+
+The table gives each wire with its current at that crossing (without the factor of 1.2) and the density that results. A current given per stack is the most that one stack collects from the strips nearest to it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 8 22 12 8 14 10 14
+
+   * - Block
+     - Net
+     - Wire
+     - Layer
+     - Width (um)
+     - Cuts
+     - Current (mA)
+     - Density (mA/um)
+   * - lna_cg
+     - IN
+     - source strips past their vias
+     - Metal1
+     - 0.26, then 0.16
+     - 6 contacts
+     - 0.21
+     - 0.81
+   * - lna_cg
+     - IN
+     - source bus between stacks
+     - Metal2
+     - 0.75
+     - 2 Via1 a strip
+     - 0.37
+     - 0.49
+   * - lna_cg
+     - IN
+     - 9 stacks to the IN bar
+     - Via2 to TopVia1
+     -
+     - 4 and 1 each
+     - 0.73 a stack
+     - 0.18 a via, 0.73 a TopVia1
+   * - lna_cg
+     - IN
+     - IN bar
+     - TopMetal1
+     - 1.64
+     -
+     - 5.89
+     - 3.59
+   * - lna_cg
+     - D1
+     - drain strips past their vias
+     - Metal1
+     - 0.27, then 0.16
+     - 6 contacts
+     - 0.22
+     - 0.81
+   * - lna_cg
+     - D1
+     - drain bus beyond R1
+     - Metal2
+     - 1.33
+     - 2 Via1 a strip
+     - 1.10
+     - 0.83
+   * - lna_cg
+     - D1
+     - plate to R1
+     - Metal2
+     - 10.0
+     - 24 Via1
+     - 5.89
+     - 0.59
+   * - elvon_core
+     - RFIN
+     - IN bar to the edge
+     - TopMetal1
+     - 3.0
+     -
+     - 5.89
+     - 1.96
+   * - elvon_core
+     - LD1
+     - strap from R1, on each layer
+     - Metal2 and Metal3
+     - 3.54
+     - 24 Via1, 24 Via2
+     - 2.95
+     - 0.83
+   * - elvon_core
+     - LD1
+     - stack to TopMetal1
+     - Via2 to TopVia1
+     -
+     - 18 and 6
+     - 5.89
+     - 0.33 a via, 0.98 a TopVia1
+   * - elvon_core
+     - LD1
+     - line to the edge
+     - TopMetal1
+     - 2.4
+     -
+     - 5.89
+     - 2.45
+   * - lna_cascode
+     - VSS
+     - V stubs
+     - Metal2
+     - 0.26
+     - 2 and 2 Via1
+     - 0.15
+     - 0.57
+   * - lna_cascode
+     - VSS
+     - bus over the ring
+     - Metal2
+     - 1.79
+     -
+     - 1.49
+     - 0.83
+   * - lna_cascode
+     - VSS
+     - corner stacks and bars to the columns
+     - Via1 to Via4, Metal5
+     - 1.79
+     - 6 each level
+     - 1.49
+     - 0.25 a via, 0.83
+   * - lna_cascode
+     - S3
+     - bus
+     - Metal3
+     - 0.30
+     - 1 Via2 a strip
+     - 0.11
+     - 0.37
+   * - lna_cascode
+     - D3
+     - O stubs
+     - Metal2
+     - 0.26
+     - 2 Via1
+     - 0.12
+     - 0.48
+   * - lna_cascode
+     - D3
+     - OUT bus beyond R2
+     - Metal2
+     - 0.70
+     -
+     - 0.37
+     - 0.53
+   * - lna_cascode
+     - D3
+     - plate to R2
+     - Metal2
+     - 10.0
+     - 24 Via1
+     - 1.49
+     - 0.15
+   * - elvon_core
+     - LD2
+     - strap from R2
+     - Metal2
+     - 1.79
+     - 24 Via1
+     - 1.49
+     - 0.83
+   * - lna_follower
+     - VDD
+     - band between stacks
+     - Metal2
+     - 0.75
+     - 2 Via1 a strip
+     - 0.43
+     - 0.57
+   * - lna_follower
+     - VDD
+     - 7 stacks to the VDD bar
+     - Via2 to TopVia1
+     -
+     - 4 and 1 each
+     - 0.85 a stack
+     - 0.21 a via, 0.85 a TopVia1
+   * - lna_follower
+     - VDD
+     - VDD bar
+     - TopMetal1
+     - 1.64
+     -
+     - 5.11
+     - 3.12
+   * - lna_follower
+     - VSS
+     - band between stacks
+     - Metal2
+     - 0.75
+     - 2 Via1 a strip
+     - 0.59
+     - 0.79
+   * - lna_follower
+     - VSS
+     - 5 stacks to the VSS bar
+     - Via2 to TopVia1
+     -
+     - 4 and 1 each
+     - 0.99 a stack
+     - 0.25 a via, 0.99 a TopVia1
+   * - lna_follower
+     - VSS
+     - VSS bar and its landing
+     - TopMetal1
+     - 1.64
+     - 5 TopVia1
+     - 4.76
+     - 2.90, 0.95 a TopVia1
+   * - lna_follower
+     - OUT
+     - band beyond M4
+     - Metal2
+     - 0.75
+     - 2 Via1 a strip
+     - 0.60
+     - 0.79
+   * - lna_follower
+     - VDD, OUT
+     - strips past their vias
+     - Metal1
+     - 0.16
+     - 6 contacts
+     - 0.13
+     - 0.79
+   * - elvon_core
+     - RFOUT
+     - OUT bus to its stack
+     - Metal2
+     - 0.75
+     - 4 Via2 to Via4, 1 TopVia1
+     - 0.35
+     - 0.47
+   * - elvon_core
+     - VDD
+     - follower's tie
+     - TopMetal1
+     - 1.64
+     -
+     - 5.11
+     - 3.12
+   * - elvon_core
+     - VDD
+     - trunk
+     - TopMetal1
+     - 3.0
+     -
+     - 5.40
+     - 1.80
+   * - elvon_core
+     - VSS
+     - follower's landing to the VB3 column
+     - Metal5
+     - 5.72
+     -
+     - 4.76
+     - 0.83
+   * - elvon_core
+     - VSS
+     - VB3 column to the bias block
+     - Metal5
+     - 10.0
+     -
+     - 4.76
+     - 0.48
+   * - elvon_core
+     - VSS
+     - strap at the pin
+     - Metal5
+     - 7.85
+     -
+     - 6.54
+     - 0.83
+   * - lna_bias
+     - VDD, VSS
+     - rails
+     - Metal1
+     - 1.54
+     -
+     - 0.29
+     - 0.19
+   * - lna_bias
+     - R4
+     - rail drop of XMR4
+     - Metal1
+     - 0.16
+     -
+     - 0.10
+     - 0.61
+   * - lna_bias
+     - R4
+     - stubs
+     - Metal2, Metal4
+     - 0.22
+     - 1 a level
+     - 0.10
+     - 0.45
+   * - lna_bias
+     - VSS
+     - track from XRB and XRS1, and its tie
+     - Metal3
+     - 0.30
+     - 1 Via1
+     - 0.12
+     - 0.40
+   * - elvon_core
+     - VDD
+     - bias block's rail tie
+     - Via1 to TopVia1
+     -
+     - 4 and 1
+     - 0.29
+     - 0.07 a via
+
+M1's current is too large for any Metal2 bus over 2 um fingers, so lna_cg takes IN up to a TopMetal1 bar over the source half of the device. The VB1 gate line goes down on Metal5 and meets its TopMetal1 below that bar. The follower lifts both supply bands to TopMetal1 bars in the same way, and the VSS bar ends in a row of TopVia1 left of the ring, from which a Metal5 strap of the core runs to the cascode's VB3 column. The cascode's VSS runs on a Metal2 bus over the lower side of its ring to a stack at each corner, and each side is sized for the whole stage current. That bus also carries a part of the follower's current between the two columns, about 7 percent by the kit's sheet and via resistances, which the one-sided sizing covers. The rppd heads of R1 and R2 are contact bars 9.86 um long, the equivalent of 29 contacts each.
+
+The narrowest current-carrying wire of each block is given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Wire
+     - Width (um)
+     - Current (mA)
+   * - lna_cg
+     - Metal1 strip of the PCell, where the widened part ends
+     - 0.16
+     - 0.13
+   * - lna_cascode
+     - Metal1 strip of the PCell beside a VSS via pad
+     - 0.16
+     - 0.09
+   * - lna_follower
+     - Metal1 strip of the PCell beside an M4 via pad
+     - 0.16
+     - 0.13
+   * - lna_bias
+     - Metal1 rail drop of XMR4
+     - 0.16
+     - 0.10
+   * - elvon_core
+     - RFOUT on Metal2 from the OUT bus
+     - 0.75
+     - 0.35
+
+The wider wires add capacitance to the signal nets of the core. Summed as in section 15, RFIN rose from 19.35 to 24.54 fF, D1 from 23.29 to 26.05 fF, D3 from 21.46 to 21.55 fF and RFOUT from 39.34 to 40.24 fF. Most of the rise on RFIN and D1 is their mutual capacitance (10.46 to 12.83 fF), of which the widened strips of M1 give 1.3 fF, and the IN bar adds 1.8 fF towards VB1. With the same bias block, row core_gain falls by 0.16 dB at ss_cold_low, its worst corner, to 16.54 dB, and moves by less than 0.01 dB at the other corners.
+
+
+20 Coil model
+=============
+
+The coils are the kit's inductor2 PCell, and cells/inductor2.spice models them from the drawn geometry and the SG13G2 stack of the kit vendor's EM set-up. The choices below are the ones that an engineer would not expect.
+
+The inductance is the current-sheet expression for an octagon (Mohan, Hershenson, Boyd and Lee, "Simple Accurate Expressions for Planar Spiral Inductances", 1999). It reads 6.6 percent over the vendor's EM run and 8.3 percent over the measured dies of its 2-turn coil (w 12 um, s 3 um, d 200 um), which tests/test_coil.py holds to 10 percent.
+
+The rise of resistance with frequency is a skin layer around all four faces of the strip, with the layer thickness delta (1 - exp(-t/(2 delta))). A layer on one face only, as in Yue and Wong's model, gives the vendor's coil a peak Q of 13.0 against the EM run's 21.5, and one on the top and bottom faces gives 19.1. The four-face layer gives 21.2. Kuhn and Ibrahim's low-frequency crowding term, 1 + 0.1 (omega/omega_crit)^2, is left out: for 12 um of TopMetal2 its omega_crit is 450 MHz, and even clipped there it raises the resistance 10 percent below 1 GHz, which a causal ladder pays with some 6 percent of inductance below 2 GHz, where the EM run and the measurement stay flat within 0.3 percent.
+
+The rise is built from four R-L sections with corners at 0.25, 1, 4 and 16 GHz, each taking the rise of the two octaves around its corner. They stay within 0 to 6 percent of the skin-layer value from 0.5 to 20 GHz for widths of 2 to 12 um. A resistance written as a function of frequency was not used, because ngspice gives it almost no noise. The ladder's .noise equals 4kT Re(Z) within 1e-6, and its transient matches AC at 4 GHz within 5 ppm (tests/test_coil.py).
+
+The oxide capacitance takes Sakurai and Tamaru's area and edge terms with the edge on the coil's inner and outer rims only, which for the L1 geometry gives 2.1 times the parallel plate, as the kit's stack predicts for turns 6 to 12 um wide. The substrate under each half is the spreading resistance of a disc of the coil's area on 2 S/m, with the substrate's relaxation time setting its capacitance. The self-resonance of the vendor's coil (floating, differential) comes out at 25.7 GHz against 22.8 GHz by EM and 25.4 GHz measured, so the model's capacitance may be 10 to 26 percent low. The coil sweep moves the capacitance by 0.9 and 1.35 times for that reason.
+
+The guard accepted a space of 2.099 um or more at first. The kit's LVS deck reads a space drawn at 2.1 um as 2.097 um on the 45 degree sides (2.093 um at w 6 um), so every netlist written from the GDS stopped at the guard. The guard now accepts 2.09 um.
+
+
+21 Amplifier on the drawn coils
+===============================
+
+The lumped coils of the previous retune (Ls 7 nH, L1 26 nH, L2 4.4 nH) cannot be drawn with a self-resonance above the band. The amplifier was tuned again with the models of the drawn coils, first on the extracted core with the coils alone moved (``signoff sim signoff/elvon_coils.toml ac noise`` at the four corners, scratch copies of the project), then with the blocks moved on the schematic.
+
+Placeholder coils near the old values (L1 of 4 um, 6 turns, 11.2 nH) put the stage-1 peak at 3.95 GHz with the coil's own capacitance, and the ripple at 5.25 dB at tt and 5.95 dB at ff_cold_high. L1 was then swept from 11.5 to 19.5 nH. At 15 to 16 nH the ripple at ff_cold_high stayed at 2.9 to 3.2 dB, and at 19 nH the noise figure at ss_hot_low rose to 4.87 dB as the coil's Q at 4 GHz fell to 3.8. L2 of w 4 um (Q 8.8 at 4 GHz) flattens the cascode's rise against w 6 or 8 um (Q 11 to 12), which took the ripple at ff_cold_high from 3.55 to 2.5 dB. Ls of w 8 um (Q 9.8) gains 0.07 dB of noise figure over w 6 um. The chosen coils are in the table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Coil
+     - w, s, d (um), turns
+     - L (nH)
+     - Q at 4 GHz
+     - Self-resonance (GHz)
+   * - Ls
+     - 8, 2.1, 140, 5
+     - 6.94
+     - 9.8
+     - 10.33
+   * - L1
+     - 4, 2.1, 110, 9
+     - 17.44
+     - 4.9
+     - 7.65
+   * - L2
+     - 4, 2.1, 130, 4
+     - 4.49
+     - 8.8
+     - 17.56
+
+L1's capacitance is part of the stage-1 tank, which now peaks at 3.1 to 3.2 GHz, and Ls's is part of the input match.
+
+The retune's targets were a least gain of 14 dB, a noise figure of at most 3.5 dB at tt and 4.5 dB at every corner, an IIP3 of at least -8 dBm at every corner and -5 dBm at tt, and at most 12 mW at tt. The gain and power targets are met. The noise and IIP3 targets were tried three times each, as recorded below, and both stay open in signoff/pending.
+
+A noise breakdown of the schematic at ss_hot_low and 5.0 GHz (.noise with per-device output) gives 33.7 percent of the output noise from the source, 31.4 percent from M1's channel, 8.9 percent from XRB (the cascode's 700 ohm gate feed, which also damps the stage-1 tank), 8.5 percent from M2, 4.9 percent from R2 and 3.9 percent from the three coils. The IM3 at the slow corners comes from the cascode's input and output (IM3 at D3 -50.6 dBc against -61.3 dBc at D1 at ss_cold_low), so it falls with the swing that stage 1 gives M2's gate.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Attempt
+     - Figures (schematic, drawn coils, four corners)
+     - Why it missed
+   * - 1, noise: XRB from 700 ohm to 1.23 kohm
+     - NF 3.37 dB at tt and 4.38 dB at ss_hot_low, least gain 18.2 dB, ripple 1.71 dB at most. IIP3 -7.62, -10.88, -11.93 and -9.96 dBm.
+     - Less damping of the stage-1 tank adds 1.8 dB of stage-1 gain, which the cascode turns into IM3. The IIP3 falls under the -10 dBm of row iip3_transistors at two corners.
+   * - 2, noise: XRB 2.1 kohm with R1 from 72 to 145 ohm
+     - NF 3.40 and 4.48 dB, least gain 17.6 dB. IIP3 -7.67, -10.23, -11.33 and -9.78 dBm.
+     - R1 takes back part of the damping, but the stage-1 gain at 4 GHz still rises, and the IIP3 row fails.
+   * - 3, noise and IIP3: XRB 1.23 kohm with R2 from 80 to 57 ohm, or with L2 at 3.32 nH
+     - R2: NF 4.31 dB, IIP3 -8.51 to -12.43 dBm, ripple 3.32 dB at ff_cold_high. L2: NF 4.68 dB, IIP3 -8.51 to -12.29 dBm.
+     - Less cascode gain does not lower its IM3, which comes from M2's gate swing, and it costs ripple or noise.
+   * - 1, IIP3: L2 at 3.32 nH (stage-2 peak 6 GHz) with XRB at 700 ohm
+     - IIP3 unchanged at the slow corners within 0.2 dB, least gain 15.1 dB at ss_cold_low.
+     - Same cause as above.
+   * - 2, IIP3: R2 at 57 ohm with XRB at 700 ohm
+     - Ripple up to 3.3 dB at ff_cold_high, IIP3 within 0.3 dB.
+     - Same cause.
+   * - 3, IIP3: XRB 1.04 kohm (l 3.3 um)
+     - IIP3 -6.84, -10.38, -11.25 and -9.26 dBm, NF 4.50 dB.
+     - Between attempts 1 and the kept value, it trades the IIP3 for the noise at the same rate.
+
+The kept design holds XRB at 700 ohm and R1 at 72 ohm, so the stage-1 gain into M2 at 4 GHz is what it was. The trade between the two targets is the stage-1 gain itself: every change that lowers the noise figure at 5 GHz by raising it also lowers the IIP3 at the slow corners by about as many dB.
+
+
+22 VB1 replica and the drawn Ls
+===============================
+
+The replica's source resistor was rppd, 535 ohm, for the 8.4 ohm of the lumped Ls. The drawn Ls has 5.33 ohm at 27 C on TopMetal2, which moves by 3800 ppm/K, against rppd's 170 ppm/K. At 85 C and some 6 mA the drop across Ls would then stand 7 mV over the replica's and starve M1 by some 7 percent. XRS1 is now rsil (3100 ppm/K), 1 by 48.4 um for 64 times 5.33 ohm. Both configurations carry the same DC resistance of the drawn Ls, with the metal's coefficient, so M1 draws the same current in both. Row m1_current holds M1's drain current (read from the source coil's inductor branch) within 8 percent of 64 times the replica's current at every corner. On the schematic the ratio is 1.014 at tt, 0.990 at ss_hot_low, 1.068 at ss_cold_low and 1.040 at ff_cold_high, where the replica's VDS of VGS against M1's larger VDS sets the remaining difference.
+
+
+23 Coil sign-off
+================
+
+Each coil has a configuration of kind analog (signoff/coil_l1.toml and the others) with zero DRC errors and an LVS match by the kit's KLayout deck, which signoff runs for inductor2 and which compares the turns that it reads from the drawn metal. The coil's netlist for simulation is written from the GDS by layout/kit/coil_netlist.py, with w, s and d from the kit's deck and the turns counted on the drawn TopMetal2.
+
+signoff counts only plain R and C lines in such a netlist and takes inductor2 for a kit device, so it finds 0 fF where Magic finds 67 fF (L1), and its pex check refuses the netlist. The coil rows run on that netlist and get no value. Both stand in signoff/pending with a reason that starts with 'tool:'. ``make coil-check``, which make test runs, stands in: it holds the model's capacitance at the drawn sizes (117, 70.7 and 147 fF) to at least half of Magic's and runs each coil's bench on its own netlist against the rows' 0.97 to 1.03 (L1 1.0019 and 0.9986). The planted one-turn-short L1 is caught by signoff's lvs, because the coil rows cannot run under signoff.
+
+
+24 Nodesets
+===========
+
+The whole-LNA benches carried a .nodeset on the bias loop under its hierarchical names, with a comment saying that signoff renames them for the extracted core. signoff does not, so ngspice ignored the line in every extracted run. The line and its comment are gone from the benches that run on the extracted core, whose operating point starts the loop through its start-up branch at every corner, and op_idd_ma still voids a run under 2 mA. block_core names the flat extraction's nodes (xbias_ng), and headroom, which runs on the schematic only, keeps the hierarchical ones.
+
+In the 30 mismatch samples of the ac bench at ss_hot_low (``make figures``, drawn coils), M1's current lies between 0.879 and 1.123 of the design value of that corner, because the samples move the replica and M1 apart and the design value is the corner's nominal one. Row m1_current judges the four corners only.

@@ -198,3 +198,88 @@ The follower's new port and the gain rebalance change the architecture, so the p
      - The figures of the README come from the circuit as it is.
 
 The reviewer found these to hold: M2 at least 183 mV out of triode at all 16 corners and crossings and 149 mV with the +3 sigma offset; M3 at least 276 mV; Rollett K at least 376 and |delta| at most 0.36 at 16 corners, also with a Q of 8 and the inductors at 0.9 and 1.1 times; start-up from the 100 us ramp at five corners, 8.5 to 15.5 nA with PD high, the follower's gate up 47 to 88 ns after release and before its sink; supply rejection from VDD to RFOUT of +2.5 dB at 4 GHz against +4.9 dB before; negligible noise from the VB3 and VG4 filters; least gain at least 14.93 dB at the corners and 14.08 dB worst in the mismatch runs at ss_cold_low; 10.06 mW at tt.
+
+6 Review of the drawn design and of the plan for drawn coils
+=============================================================
+
+The landed design was read as netlists, layouts, decks and run logs, and measured with the self-capacitance that coils of its values have in SG13G2 (K1 to K5). The plan for drawing the coils was then read by two reviewers (Q1 to Q9). The table gives each finding with its state. The figures in the last two columns come from ``signoff run`` of signoff/elvon.toml (lumped coils) and signoff/elvon_coils.toml (drawn coils' models), both on the extracted core, unless a column names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1 coils that cannot be built
+     - L1 at 26 nH needs some nine turns of TopMetal2 300 um across, with 100 to 150 fF on its hot end, so it resonates near 3 GHz. With that capacitance added the noise figure reached 5.48 dB at tt and 6.89 dB at ss_hot_low.
+     - serious
+     - A physical model of the kit's inductor2 (cells/inductor2.spice), the three coils drawn from the PCell (layout/coil_*.py), and the amplifier tuned again with them: Ls 6.94 nH, L1 17.44 nH, L2 4.49 nH, self-resonances 10.3, 7.65 and 17.6 GHz (doc/coils.rst, design notes, section 21).
+     - The coil configurations (DRC, LVS, and ``make coil-check`` for the rows that signoff cannot run) and every row of signoff/elvon_coils.toml: least gain 16.70 dB, ripple 2.35 dB at most, NF 3.60 dB at tt and 4.67 dB at ss_hot_low.
+   * - K2 current-carrying wires under their width
+     - lna_cg's source bus was 0.75 um of Metal2 for 5.9 mA at ff, 85 C, 1.32 V, and the follower's buses and the core's LD1 strap were as narrow.
+     - serious
+     - Every current-carrying wire is sized for 1.2 times its current at ff, 85 C, 1.32 V at 1 mA/um on Metal1 to Metal5, with via arrays to match, the currents held in layout/kit and each width and current beside it (design notes, section 19). The core stays extracted for capacitance only, see Q8.
+     - The width table of design notes, section 19, the scripts' own checks, which stop the build on a short width or cut count, and DRC and LVS of the five block configurations.
+   * - K3 the model's block runs are the whole chain
+     - The block decks wire the four blocks in a chain with the coils, so model_agreement measures the fit against its own data.
+     - moderate
+     - Open. The block runs are to be taken apart, each block between terminations taken from its neighbours' own runs, with the model work of the gain step. The block decks now take the configuration's coils (Q5).
+     - model_agreement and model_iip3 of signoff/elvon.toml, which do not yet test composition.
+   * - K4 nodesets on non-existent nodes
+     - The benches named xdut.xcore.xbias.ng, which the flat extraction calls xdut.xcore.xbias_ng, so ngspice ignored the nodeset in 50 of 74 runs.
+     - moderate
+     - The nodeset and its comment are gone from the benches that run on the extracted core. block_core names the flat nodes, and headroom, which runs on the schematic only, the hierarchical ones (design notes, section 24).
+     - No 'Nodeset on non-existent node' line in the run logs of ``signoff run`` on any configuration (grep of build/signoff after the runs).
+   * - K5 make signoff on a fresh clone
+     - The target depended on the environment only and ended SIGNOFF ERROR, because no GDS was built.
+     - moderate
+     - ``make signoff`` and ``make signoff-all`` build the layouts first.
+     - README's two commands on a fresh clone.
+   * - Q1 a lossless stand-in moves the stagger
+     - 60 fF lossless on L1 gave 2.36 dB of ripple at ss_hot_low where the same behind 1 kohm of substrate gave 3.24 dB and 0.6 dB more noise figure.
+     - serious
+     - The retune used the drawn coils' models, with their oxide and substrate branches. The lumped coils carry the same branches from cells/coils.spice.
+     - Every binding limit held in both configurations.
+   * - Q2 drawn-coil rows standing in pending
+     - A miss on the drawn coils would fail only an own row, which a pending line turns into SIGNOFF OPEN.
+     - serious
+     - Every binding limit is a row of signoff/elvon_coils.toml and all are met. The retune's noise and IIP3 targets, missed after three attempts each, are pending lines of their own with their best figures (design notes, section 21), not rows.
+     - signoff/elvon_coils.toml ends SIGNOFF PASS.
+   * - Q3 a resistance written as a function of frequency
+     - ngspice gives such a resistor almost no noise and keeps its last AC value in transient.
+     - serious
+     - The rise of loss is a ladder of four ordinary R-L sections.
+     - tests/test_coil.py: .noise against 4kT Re(Z) at 3.1, 4.0 and 5.0 GHz, and AC against transient at 4 GHz.
+   * - Q4 a coil one turn short passes
+     - The kit's deck compares w, s and d, and a row on the netlist's own parameters checks the table against itself.
+     - serious
+     - The coil's netlist is written from the GDS with the turns counted on the drawn TopMetal2 (layout/kit/coil_netlist.py).
+     - Fault coil_l1_turn_short of signoff/coil_l1.toml, caught by lvs. The inductance row cannot run under signoff (see Q6), and ``make coil-check`` reads the drawn turns too.
+   * - Q5 nine copies of the coil values
+     - L1 was typed into elvon_lna, five block benches and three model decks.
+     - serious
+     - cells/coils.spice holds each coil's geometry and, generated by ``make coils``, its inductance, DC resistance, shunt branches and self-resonance. Every deck places coil_ls, coil_l1 and coil_l2, which the configuration's include defines, and the model fit and the layout scripts read the same file.
+     - The block rows and the model rows on the retuned circuit, and test_block_decks_place_the_configuration_coils of tests/test_fit.py.
+   * - Q6 the coil row on the wrong inductance
+     - L1 with its capacitance reads 1.83 times its inductance at 4 GHz.
+     - serious
+     - The coil rows hold the low-frequency inductance (100 MHz) and the self-resonance separately, within 3 percent of cells/coils.spice.
+     - The rows of signoff/coil_*.toml, which signoff cannot run on an own netlist whose capacitance sits inside an included model (signoff/pending, 'tool:'), and ``make coil-check`` in their place (L1 1.0019 and 0.9986).
+   * - Q7 one replica for two configurations
+     - 8.4 ohm in the lumped Ls against some 4 ohm drawn missed M1's current by 11 percent, and the coil metal moves 25 percent over temperature against the rppd replica.
+     - serious
+     - Both configurations carry the drawn Ls's 5.33 ohm with the metal's 3800 ppm/K, and the replica's source resistor is rsil (3100 ppm/K) of 64 times that value (design notes, section 22).
+     - Row m1_current in both configurations: 0.990 to 1.068 of 64 times the replica's current.
+   * - Q8 CI time on two cores
+     - Some 40 minutes on eight cores would be some 160 minutes on two.
+     - serious
+     - CI time is measured on two cores. The core stays extracted for capacitance only, because resistance extraction lengthens every ngspice run of the extracted core and the two-core run already takes most of the 80 minutes that the plan allows for it.
+     - The closing note's CI times on this machine and on two cores.
+   * - Q9 the coil model held only to itself
+     - Tests of the model against its own equations leave the fringing and substrate branches unchecked.
+     - moderate
+     - tests/test_coil.py holds the model to the kit vendor's EM-simulated and measured 2-turn octagon: inductance +6.6 and +8.3 percent, peak Q -1.4 and -9.0 percent, self-resonance +12.7 and +1.2 percent. The coil sweep moves the capacitance by 0.9 and 1.35 times for the possible 26 percent shortfall.
+     - tests/test_coil.py, and ``make inductor-sweep`` (doc/inductors.rst).

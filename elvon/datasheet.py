@@ -4,12 +4,15 @@
 
 """Writes the generated tables that doc/datasheet.rst includes.
 
-    python3 -m elvon.datasheet CONFIG FIGURE_RUNS MODEL_RUNS OUT_FOLDER
+    python3 -m elvon.datasheet FIGURE_RUNS MODEL_RUNS OUT_FOLDER CONFIG [CONFIG ...]
 
-FIGURE_RUNS holds one --out folder a bench (`make figures`), each with
-spec/values.csv and the command that made it; MODEL_RUNS is the --out
-folder of the model bench (`make model-sweeps`). Every row of CONFIG must
-have a value at every corner it names, or nothing is written.
+FIGURE_RUNS holds a folder a configuration, named after its file, with one
+--out folder a bench (`make figures`), each with spec/values.csv and the
+command that made it. MODEL_RUNS is the --out folder of the model bench
+(`make model-sweeps`). A row that several configurations hold is given
+from the one with the least margin to its limit. Every row must have a
+value at every corner that its own configuration names, or nothing is
+written.
 """
 
 import csv
@@ -23,6 +26,7 @@ from elvon.crossings import limit_text, verdict
 
 MODEL_BENCH = "model"
 CORNERS     = ("tt", "ss_hot_low", "ss_cold_low", "ff_cold_high")
+COILS       = {"elvon": "lumped coils", "elvon_coils": "drawn coils"}
 
 
 class DatasheetError(Exception):
@@ -83,17 +87,19 @@ def read_command(folder):
     return path.read_text().strip()
 
 
-def collect(rows, figure_runs, model_runs):
+def collect(rows, figure_runs, model_runs, config="signoff/elvon.toml"):
     """Each row's values by corner or sample, its source and its run."""
     results = {}
     for row in rows:
         bench = row["figure"].split(".")[0]
         if bench == MODEL_BENCH:
             folder, source = pathlib.Path(model_runs), "model"
-            command = "signoff sim signoff/elvon.toml model --samples 0 (make model-sweeps)"
+            command = f"signoff sim {config} model --samples 0 (make model-sweeps)"
         else:
-            folder, source = pathlib.Path(figure_runs) / bench, "extracted core"
-            command = read_command(folder) + " (make figures)"
+            folder = pathlib.Path(figure_runs) / bench
+            command = read_command(folder)
+            source = "schematic" if "--schematic" in command.split() else "extracted core"
+            command += " (make figures)"
         values = read_values(folder).get(row["name"], {})
         if row["samples"]:
             wanted = [f"{corner} sample {k}" for corner in row["corners"]
@@ -102,10 +108,85 @@ def collect(rows, figure_runs, model_runs):
             wanted = row["corners"]
         missing = [where for where in wanted if where not in values]
         if missing:
-            raise DatasheetError(f"row {row['name']} has no value at {', '.join(missing[:3])}")
+            raise DatasheetError(f"{config}: row {row['name']} has no value at {', '.join(missing[:3])}")
         results[row["name"]] = {"values": {w: values[w] for w in wanted}, "source": source,
                                 "run": command}
     return results
+
+
+def gather(configs, figure_runs, model_runs):
+    """Rows and results of each configuration, each from its own runs."""
+    gathered = []
+    for config in configs:
+        stem = pathlib.Path(config).stem
+        rows = load_rows(config)
+        gathered.append({
+            "coils": COILS.get(stem, stem),
+            "rows": {row["name"]: row for row in rows},
+            "results": collect(rows, pathlib.Path(figure_runs) / stem, model_runs, config),
+        })
+    return gathered
+
+
+# ---------------------------------------------------------------------------
+# Worse of the configurations
+# ---------------------------------------------------------------------------
+
+def worst(row, values):
+    """The figure nearest to or furthest past the row's limits, and its margin."""
+    least = None
+    for value in values:
+        if not math.isfinite(value):
+            return value, -math.inf
+        margins = []
+        if row["min"] is not None:
+            margins.append(value - row["min"])
+        if row["max"] is not None:
+            margins.append(row["max"] - value)
+        margin = min(margins, default=math.inf)
+        if least is None or margin < least[1]:
+            least = (value, margin)
+    return least
+
+
+def kind(holders):
+    rows = [row for _, row in holders]
+    if all(row["own"] for row in rows):
+        return " (own)"
+    stretched = [configuration["coils"] for configuration, row in holders if row["stretch"]]
+    if len(stretched) == len(rows):
+        return " (stretch)"
+    if stretched:
+        return f" (stretch with the {' and '.join(stretched)})"
+    return ""
+
+
+def combine(gathered):
+    """One entry a row, from the configuration that gives it the least margin."""
+    names = []
+    for configuration in gathered:
+        names += [name for name in configuration["rows"] if name not in names]
+
+    entries = []
+    for name in names:
+        holders = [(configuration, configuration["rows"][name])
+                   for configuration in gathered if name in configuration["rows"]]
+        scored = []
+        for index, (configuration, row) in enumerate(holders):
+            figure, margin = worst(row, configuration["results"][name]["values"].values())
+            scored.append((margin, index, figure, configuration, row))
+
+        scored.sort(key=lambda item: item[:2])
+        _, _, figure, configuration, row = scored[0]
+        if len(holders) == 1:
+            coils = f"{configuration['coils']} (only)"
+        elif len({number(item[2]) for item in scored}) == 1:
+            coils = "both (equal)"
+        else:
+            coils = f"{configuration['coils']} (worse)"
+        entries.append({"row": row, "kind": kind(holders), "coils": coils,
+                        "result": configuration["results"][name]})
+    return entries
 
 
 # ---------------------------------------------------------------------------
@@ -118,13 +199,13 @@ def number(value):
     return f"{value:.2f}"
 
 
-def characteristics(rows, results):
+def characteristics(gathered):
     lines = [
         ".. Generated by `make datasheet` (elvon/datasheet.py); edit the generator, not this file.",
         "",
         ".. list-table::",
         "   :header-rows: 1",
-        "   :widths: 16 26 7 7 7 6 14 9",
+        "   :widths: 16 24 7 7 7 6 12 9 12",
         "",
         "   * - Row",
         "     - Parameter",
@@ -134,18 +215,17 @@ def characteristics(rows, results):
         "     - Unit",
         "     - Limit",
         "     - Source",
+        "     - Coils",
     ]
-    misses = []
-    for row in rows:
-        result = results[row["name"]]
+    for entry in combine(gathered):
+        row, result = entry["row"], entry["result"]
         values = result["values"]
         typical = values.get("tt")
         low, high = min(values.values()), max(values.values())
-        kind = " (stretch)" if row["stretch"] else " (own)" if row["own"] else ""
         where = "samples" if row["samples"] else ", ".join(row["corners"]) if len(row["corners"]) < 4 else ""
-        about = row["about"] + (f" ({where})" if where else "")
+        about = row["about"].replace("|", "\\|") + (f" ({where})" if where else "")
         lines += [
-            f"   * - {row['name']}{kind}",
+            f"   * - {row['name']}{entry['kind']}",
             f"     - {about}",
             f"     - {number(low)}",
             f"     - {number(typical) if typical is not None else '-'}",
@@ -153,19 +233,26 @@ def characteristics(rows, results):
             f"     - {row['unit']}",
             f"     - {limit_text(row)}",
             f"     - {result['source']}",
+            f"     - {entry['coils']}",
         ]
-        for where, value in values.items():
-            if not verdict(row, value):
-                misses.append((row["name"], where, value, row["stretch"]))
     lines.append("")
-    runs = sorted({result["run"] for result in results.values()})
+
+    misses = []
+    for configuration in gathered:
+        for name, row in configuration["rows"].items():
+            for where, value in configuration["results"][name]["values"].items():
+                if not verdict(row, value):
+                    misses.append((name, where, configuration["coils"], value, row["stretch"]))
+    runs = sorted({result["run"] for configuration in gathered
+                   for result in configuration["results"].values()})
     lines += ["The runs that made the table:", ""] + [f"- ``{run}``" for run in runs] + [""]
     if misses:
         lines += ["These figures miss their row's limit:", ""]
-        lines += [f"- {name} at {where}: {number(value)}" + (" (stretch, gates nothing)" if stretch else "")
-                  for name, where, value, stretch in misses]
+        lines += [f"- {name} at {where} with the {coils}: {number(value)}"
+                  + (" (stretch, gates nothing)" if stretch else "")
+                  for name, where, coils, value, stretch in misses]
     else:
-        lines.append("Every figure of the table meets its row's limit.")
+        lines.append("Every figure of both configurations meets its row's limit.")
     return "\n".join(lines) + "\n"
 
 
@@ -237,7 +324,8 @@ def model_tables(fits):
     for name, about, unit, scale in PARAMETERS:
         lines += table_row(f"{name}, {about}", [unit] + [
             f"{fits[corner][0]['parameters'][name] * scale:.4g}" for corner in CORNERS])
-    lines += ["", "The model against the extracted core, from the same model bench runs, is given below.",
+    lines += ["", ("The model against the extracted core with the lumped coils, from the same model "
+              "bench runs of signoff/elvon.toml, is given below."),
               "", ".. list-table::", "   :header-rows: 1", ""] + ["   * - Figure", "     - Unit"]
     lines += [f"     - {corner}" for corner in CORNERS]
     for name, about, unit in FIGURES:
@@ -255,14 +343,12 @@ def model_tables(fits):
 
 
 def main(argv):
-    if len(argv) != 5:
+    if len(argv) < 5:
         print(__doc__, file=sys.stderr)
         return 2
-    config, figure_runs, model_runs, out = argv[1:]
+    figure_runs, model_runs, out = argv[1:4]
     try:
-        rows = load_rows(config)
-        results = collect(rows, figure_runs, model_runs)
-        table = characteristics(rows, results)
+        table = characteristics(gather(argv[4:], figure_runs, model_runs))
         model = model_tables(read_model(model_runs))
     except (DatasheetError, KeyError, OSError, tomllib.TOMLDecodeError) as error:
         print(f"elvon.datasheet: {error}", file=sys.stderr)

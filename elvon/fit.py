@@ -63,11 +63,21 @@ def _least_squares(columns, right):
 
 
 def _branch_solve(frequency, target, weight, resistance, inductance):
-    """Least squares of a + jwb + d/(r + jwl) for fixed r and l."""
+    """Least squares of a + jwb + d/(r + jwl) for fixed r and l, a/d >= 0.
+
+    A coil's shunt branches make its load look a little more inductive in
+    band than its low-frequency value, which the free fit pays back with a
+    negative load conductance a/d. A load conductance cannot be negative,
+    so then a is held at zero.
+    """
     omega = 2 * np.pi * frequency
     branch = 1.0 / (resistance + 1j * omega * inductance)
     columns = np.column_stack((np.ones_like(omega), 1j * omega, branch)) * weight[:, None]
-    return _least_squares(columns, target * weight)
+    solution, error = _least_squares(columns, target * weight)
+    if solution[0] * solution[2] < 0:
+        held, error = _least_squares(columns[:, 1:], target * weight)
+        solution = np.concatenate(([0.0], held))
+    return solution, error
 
 
 def _branch_fit(frequency, target, weight, inductance):

@@ -13,7 +13,7 @@ import sys
 
 import numpy as np
 
-from elvon import fit, linearity, rf, wave
+from elvon import coils, fit, linearity, rf, wave
 from elvon.post import Report, RunFolder, _environment, _environment_float
 from elvon.raw import RawError
 from elvon.rf import MeasureError
@@ -43,15 +43,17 @@ LNA_DECKS    = ("lna_small.sp", "lna_tone.sp")
 MODEL_DECKS  = ("model_small.sp", "model_tone.sp")
 DECK_MINUTES = 20
 
-CELL_FILES   = ("cells/inductor_q10.spice", "cells/elvon_lna.spice")
+CELL_FILES   = ("cells/elvon_lna.spice",)
 VERILOG_A    = ROOT / "model" / "elvon_lna.va"
 
-INDUCTOR_LINE = re.compile(r"^(X\w+)\s+\S+\s+\S+\s+inductor_q10\s+l=\{?([0-9.eE+-]+[fpnum]?)", re.IGNORECASE)
+COIL_VALUES   = {"XLS": "ls_l", "XL1": "l1_l", "XL2": "l2_l"}
+COIL_LINE     = re.compile(r"^(XLS|XL1|XL2)\s+\S+\s+\S+\s+(\S+)", re.IGNORECASE)
+COIL_CELLS    = {"XLS": "coil_ls", "XL1": "coil_l1", "XL2": "coil_l2"}
 SPICE_SCALE   = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
 # ---------------------------------------------------------------------------
-# Drawn inductor values
+# Coil values
 # ---------------------------------------------------------------------------
 
 def _spice_number(text):
@@ -61,17 +63,27 @@ def _spice_number(text):
     return float(match.group(1)) * SPICE_SCALE.get(match.group(2).lower(), 1.0)
 
 
-def inductors(path=ROOT / "cells" / "elvon_lna.spice"):
-    """Ls, L1 and L2 of elvon_lna, in henry, keyed by instance."""
+def inductors(path=coils.COILS):
+    """Low-frequency inductance of Ls, L1 and L2 from the coil file, in henry."""
+    try:
+        params = coils.read_params(path)
+    except (coils.CoilError, OSError) as error:
+        raise MeasureError(str(error)) from error
+    missing = [name for name in COIL_VALUES.values() if name not in params]
+    if missing:
+        raise MeasureError(f"the coil file has no {', '.join(missing)}")
+    return {instance: params[name] for instance, name in COIL_VALUES.items()}
+
+
+def check_coils(path):
+    """The block decks place the configuration's coils, never values of their own."""
     found = {}
     for line in pathlib.Path(path).read_text().splitlines():
-        match = INDUCTOR_LINE.match(line.strip())
+        match = COIL_LINE.match(line.strip())
         if match:
-            found[match.group(1).upper()] = _spice_number(match.group(2))
-    missing = [name for name in ("XLS", "XL1", "XL2") if name not in found]
-    if missing:
-        raise MeasureError(f"elvon_lna has no inductor {', '.join(missing)}")
-    return found
+            found[match.group(1).upper()] = match.group(2).lower()
+    if found != COIL_CELLS:
+        raise MeasureError(f"{pathlib.Path(path).name} places {found or 'no coils'}, not {COIL_CELLS}")
 
 
 # ---------------------------------------------------------------------------
@@ -356,9 +368,32 @@ def run_deck(folder, deck):
     text = (result.stdout + result.stderr).lower()
     if result.returncode != 0:
         raise RunError(f"{deck}: ngspice exited with {result.returncode}, see {log.name}")
-    for marker in ("error", "timestep too small", "singular matrix"):
+    problem = log_problem(text)
+    if problem:
+        raise RunError(f"{deck}: ngspice reported '{problem}', see {log.name}")
+
+
+def log_problem(text):
+    """The first sign of a failed run in an ngspice log, or None.
+
+    A singular matrix on the way to an operating point is passed once gmin
+    stepping has completed after it, as it does at ss_cold_low, where the
+    VG4 line sits between two long rppd and a MIM.
+    """
+    text = text.lower()
+    for marker in ("error", "timestep too small"):
         if marker in text:
-            raise RunError(f"{deck}: ngspice reported '{marker}', see {log.name}")
+            return marker
+    position = 0
+    while True:
+        found = text.find("singular matrix", position)
+        if found < 0:
+            return None
+        recovered = text.find("stepping completed", found)
+        following = text.find("singular matrix", found + 1)
+        if recovered < 0 or (0 <= following < recovered):
+            return "singular matrix"
+        position = recovered
 
 
 def compile_model(folder):
@@ -381,11 +416,9 @@ def prepare(folder):
     for deck in BLOCK_DECKS + LNA_DECKS + MODEL_DECKS:
         shutil.copy(ROOT / "benches" / "model" / deck, folder / deck)
 
-    # the block decks carry elvon_lna's inductors as literals
-    drawn = inductors()
+    # the block decks take the coils of the configuration's own include
     for deck in BLOCK_DECKS:
-        if inductors(folder / deck) != drawn:
-            raise MeasureError(f"{deck} and elvon_lna differ in their inductors")
+        check_coils(folder / deck)
     return wires
 
 

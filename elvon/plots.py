@@ -6,13 +6,14 @@
 
     python3 -m elvon.plots CONFIG RUNS OUT_FOLDER SOURCE
 
-CONFIG is the sign-off configuration, which gives the corners, the mismatch
-samples and the limit lines. RUNS holds one signoff sim output folder for
-each of the ac, noise, stability and startup benches, named after the bench,
-with the command that made it in a file named command. SOURCE names the
-netlist of the runs (schematic, extracted blocks or extracted core). Every
-figure carries the command and the source in its footer. A run that is
-missing or unreadable stops the script before any figure is written.
+CONFIG is the sign-off configuration that made the runs, which gives the
+corners, the mismatch samples and the limit lines. RUNS holds one signoff
+sim output folder for each of the ac, noise, stability and startup benches
+of that configuration, named after the bench, with the command that made
+it in a file named command. SOURCE names the netlist and the coils of the
+runs (extracted core, drawn coils). Every figure carries the command and
+the source in its footer. A run that is missing or unreadable stops the
+script before any figure is written.
 """
 
 import pathlib
@@ -35,11 +36,12 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 # Page
 # ---------------------------------------------------------------------------
 
-SIZE          = (6.0, 3.6)
-DPI           = 90
-BAND_GHZ      = (post.BAND_LOW / 1e9, post.BAND_HIGH / 1e9)
-TYPICAL       = "tt"
-MISMATCH_ROW  = "gain_mismatch"
+SIZE               = (6.0, 3.6)
+DPI                = 90
+BAND_GHZ           = (post.BAND_LOW / 1e9, post.BAND_HIGH / 1e9)
+TYPICAL            = "tt"
+MISMATCH_ROW       = "gain_mismatch"
+TYPICAL_NOISE_ROW  = "noise_figure_typical"
 
 
 class PlotError(Exception):
@@ -223,11 +225,15 @@ def noise_corners(spec, runs, source):
         ghz, noise_figure = noise_curve(runs, corner)
         axis.plot(ghz, noise_figure, color=color, label=corner)
     _limit(axis, spec.limit("noise_figure"))
+    title = "Noise figure at the corners, 50 ohm source at 290 K"
+    if TYPICAL_NOISE_ROW in spec.rows:
+        _limit(axis, spec.limit(TYPICAL_NOISE_ROW), ":")
+        title += f", {TYPICAL} limit dotted"
     axis.set_xlim(*BAND_GHZ)
     axis.set_ylim(0, spec.limit("noise_figure") + 1)
     axis.set_xlabel("frequency (GHz)")
     axis.set_ylabel("noise figure (dB)")
-    axis.set_title("Noise figure at the corners, 50 ohm source at 290 K", fontsize=9)
+    axis.set_title(title, fontsize=9)
     axis.legend(fontsize=7, loc="lower right")
     return _finish(figure, runs.footer(source))
 

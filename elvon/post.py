@@ -30,6 +30,23 @@ DEAD_BIAS_MA        = 2.0
 SOURCE_TOLERANCE_K  = 0.5
 
 # ---------------------------------------------------------------------------
+# M1's design current (mA)
+# ---------------------------------------------------------------------------
+
+# 64 times the drain current of the VB1 replica at each corner, from the
+# schematic's operating point in the ac bench (lumped coils). M1 must copy
+# it, so a source coil whose DC drop the replica no longer matches shows
+# as a ratio away from 1. The replica law itself holds M1 within 7 percent
+# of it on the schematic (1.068 at ss_cold_low).
+M1_DESIGN_MA = {
+    "tt":           4.003,
+    "ss_hot_low":   3.690,
+    "ss_cold_low":  2.338,
+    "ff_cold_high": 4.183,
+}
+M1_BRANCH = "l.xdut.xls.xl.lmain#branch"
+
+# ---------------------------------------------------------------------------
 # Startup schedule (seconds)
 # ---------------------------------------------------------------------------
 
@@ -177,6 +194,22 @@ def supply_current_ma(folder):
     return -1e3 * float(current[0])
 
 
+def m1_current_ma(folder):
+    """M1's drain current, which leaves through the source coil's inductor."""
+    data = folder.load("op.raw", [M1_BRANCH])
+    current = np.real(data[M1_BRANCH])
+    if current.size != 1:
+        raise rf.MeasureError(f"op.raw holds {current.size} points, not 1")
+    return 1e3 * float(current[0])
+
+
+def _m1_current(report, folder):
+    value = report.figure("m1_current_ma", lambda: m1_current_ma(folder))
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    if value is not None and corner in M1_DESIGN_MA:
+        report.figure("m1_current_ratio", lambda: value / M1_DESIGN_MA[corner])
+
+
 def _operating_point(report, folder):
     value = report.figure("op_idd_ma", lambda: supply_current_ma(folder))
     if value is not None and value < DEAD_BIAS_MA:
@@ -235,6 +268,7 @@ def bench_ac(report, folder):
     report.figure("stage1_peak_ghz", lambda: stage_peak("v(rfin)", ".d1"))
     report.figure("stage2_peak_ghz", lambda: stage_peak(".d1", ".d3"))
     _operating_point(report, folder)
+    _m1_current(report, folder)
 
 
 def bench_noise(report, folder):

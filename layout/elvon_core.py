@@ -2,6 +2,7 @@
 # elvon_core.py   assembled core of the four drawn blocks
 # ---------------------------------------------------------------------------
 
+import math
 import pathlib
 import sys
 
@@ -28,6 +29,24 @@ LINE_W      = 2.0       # bias lines on TopMetal2
 SUPPLY_W    = 3.0
 TRUNK_X     = 56.76     # VDD trunk, flush with the cg's VDD plates
 PIN         = 2.0       # depth of an edge pin
+BAR         = 1.64      # TopMetal1 least width and space
+
+# ---------------------------------------------------------------------------
+# Currents (mA, see kit)
+# ---------------------------------------------------------------------------
+
+# L1 and L2 feed stages 1 and 2 from outside, and M1 returns through Ls, so
+# only the follower and the bias draw on the VDD pin. Every stage but the
+# first returns by the VSS pin.
+IN_MA       = kit.M1_MA                                 # RFIN
+LD1_MA      = kit.M1_MA                                 # LD1 strap and stack
+LD2_MA      = kit.CASCODE_MA                            # LD2 strap
+OUT_MA      = kit.LOAD_MA                               # RFOUT
+VDD_MA      = kit.M4_MA + kit.BIAS_MA                   # VDD trunk
+FOLLOWER_MA = kit.M4_MA                                 # follower's VDD tie
+BIAS_MA     = kit.BIAS_MA                               # bias block's VDD tie
+RETURN_MA   = kit.M5_MA                                 # follower's VSS strap
+VSS_MA      = kit.CASCODE_MA + kit.M5_MA + kit.BIAS_MA  # VSS strap at the pin
 
 layout, top = kit.new_layout("elvon_core")
 
@@ -48,9 +67,10 @@ def at(trans, x, y):
     return point.x, point.y
 
 
-def stack(x, y, bottom, top_layer):
+def stack(x, y, bottom, top_layer, columns=2, rows=2, top_columns=1, top_rows=1):
     kit.place(top, "via_stack", {"b_layer": bottom, "t_layer": top_layer,
-                                 "vn_columns": 2, "vn_rows": 2}, x, y)
+                                 "vn_columns": columns, "vn_rows": rows,
+                                 "vt1_columns": top_columns, "vt1_rows": top_rows}, x, y)
 
 
 def via(name, x, y):
@@ -80,10 +100,11 @@ edge = top.dbbox()
 # D1: R1 plate of lna_cg up to the top plate of XCC
 # ---------------------------------------------------------------------------
 
+# The stack sits high on the plate, a TopMetal1 space above the IN bar.
 d1_x, _ = at(cg, 8.31, 0)
-stack(d1_x, 3.4, "Metal2", "TopMetal1")
+stack(d1_x, 3.8, "Metal2", "TopMetal1")
 _, xcc_bottom = at(cas, 0, -33.0)
-kit.rect(top, "TopMetal1", d1_x - 2.5, 2.58, d1_x + 2.5, xcc_bottom + 1.0)
+kit.rect(top, "TopMetal1", d1_x - 2.5, 2.98, d1_x + 2.5, xcc_bottom + 1.0)
 
 # ---------------------------------------------------------------------------
 # D3: top plate of XCT to the follower's IN tab
@@ -97,26 +118,42 @@ kit.rect(top, "TopMetal1", tab_x, xct_top - 1.64, xct_x + 2.1, tab_y + 1.1)
 # RFIN, LD1, LD2 and RFOUT to the left edge
 # ---------------------------------------------------------------------------
 
-# RFIN from the IN bus of lna_cg
-stack(-3.2, 0.5, "Metal2", "TopMetal1")
+# RFIN onto the IN bar of lna_cg
+kit.within(IN_MA, 3.0, "RFIN", kit.MA_PER_UM_TM1)
 kit.rect(top, "TopMetal1", edge.left, -1.0, -2.38, 2.0)
 
-# LD1 from the top end of R1, with the vias of its D1 end
+# LD1 from the top end of R1. All of M1's current runs along the strap from
+# R1 to the stack, more than one layer can carry under D1, so the strap is
+# drawn on Metal2 and again on Metal3, fed by a Via1 and a Via2 at each
+# point of R1's terminal, and each layer carries half.
 r1_x, r1_y = at(cg, 3.31, 8.39)
-kit.rect(top, "Metal2", -4.3, r1_y - 0.5, r1_x + 10.0, r1_y + 0.5)
-for i in range(24):
+ld1_w = kit.width(LD1_MA / 2)
+ld1_rows = 3
+ld1_columns = math.ceil(kit.cuts(LD1_MA) / ld1_rows)
+ld1_top_columns = 3
+ld1_top_rows = math.ceil(kit.cuts(LD1_MA, kit.MA_PER_TOPVIA1) / ld1_top_columns)
+ld1_pad = (0.84 * ld1_top_columns + 0.42) / 2
+ld1_x = kit.snap(min(d1_x - 2.5 - BAR - ld1_pad - 0.05, r1_x - 1.2))
+ld1_y = r1_y + 0.11     # a TopMetal1 space under the plate of XCC
+for name in ("Metal2", "Metal3"):
+    kit.rect(top, name, ld1_x - 1.2, r1_y - 0.5, r1_x + 10.0, r1_y - 0.5 + ld1_w)
+for i in range(kit.enough(24, LD1_MA, what="LD1 Via1")):
     via("Via1", r1_x + 0.4 + 0.41 * i, r1_y)
-stack(-3.5, r1_y, "Metal2", "TopMetal1")
-kit.rect(top, "TopMetal1", edge.left, r1_y - 1.2, -2.68, r1_y + 1.2)
+    via("Via2", r1_x + 0.4 + 0.41 * i, r1_y)
+stack(ld1_x, ld1_y, "Metal2", "TopMetal1", ld1_columns, ld1_rows, ld1_top_columns, ld1_top_rows)
+kit.rect(top, "TopMetal1", edge.left, ld1_y - 1.2, ld1_x + ld1_pad, ld1_y + 1.2)
 
 # LD2 from the top end of R2, under the cascode's VB2 column
 r2_x, r2_y = at(cas, 6.37, 9.38)
-kit.rect(top, "Metal2", edge.left, r2_y - 0.6, r2_x + 10.0, r2_y + 0.6)
-for i in range(24):
+ld2_w = kit.width(LD2_MA, 1.2)
+kit.rect(top, "Metal2", edge.left, r2_y - 0.6, r2_x + 10.0, r2_y - 0.6 + ld2_w)
+for i in range(kit.enough(24, LD2_MA, what="LD2 Via1")):
     via("Via1", r2_x + 0.4 + 0.41 * i, r2_y)
 
 # RFOUT from the follower's OUT bus
 out_x, out_y = at(fol, 37.44, 1.525)
+kit.within(OUT_MA, 0.75, "RFOUT")
+kit.enough(1, OUT_MA, kit.MA_PER_TOPVIA1, "RFOUT TopVia1")
 kit.rect(top, "Metal2", out_x - 1.8, out_y - 0.375, out_x + 0.2, out_y + 0.375)
 stack(out_x - 0.96, out_y, "Metal2", "TopMetal1")
 kit.rect(top, "TopMetal1", edge.left, out_y - 1.35, out_x - 0.14, out_y + 1.35)
@@ -125,39 +162,48 @@ kit.rect(top, "TopMetal1", edge.left, out_y - 1.35, out_x - 0.14, out_y + 1.35)
 # VSS: capacitor bottom plates joined on Metal5
 # ---------------------------------------------------------------------------
 
+# The follower's current reaches the pin through the VB3 column, the bias
+# block's lower row and the plates of lna_cg, and the cascode's through
+# either of its columns. The strap at the pin carries them all.
+
 # lna_cg to the cascode's VB2 column, along the left edge
 _, cas_bottom = at(cas, 0, -34.0)
-kit.rect(top, "Metal5", edge.left, -5.6, edge.left + 4.36, cas_bottom + 0.2)
+vss_w = kit.width(VSS_MA, 4.36)
+kit.rect(top, "Metal5", edge.left, -5.6, edge.left + vss_w, cas_bottom + 0.2)
 
 # lna_cg to the lower row of the bias block
 _, bias_bottom = at(bias, 0, -42.8)
+kit.within(RETURN_MA + BIAS_MA, 35.0, "VSS from the bias block")
 kit.rect(top, "Metal5", BIAS_X + 2.0, -5.6, BIAS_X + 37.0, bias_bottom + 0.2)
 
 # bias block to the cascode's VB3 column
+kit.within(RETURN_MA, 10.0, "VSS from the VB3 column")
 kit.rect(top, "Metal5", 54.5, 20.0, BIAS_X, 30.0)
 
-# follower ring to the cascode's VB3 column
-ring_x, ring_y = at(fol, 0.0, 8.1)
-stack(ring_x, ring_y, "Metal1", "Metal5")
+# follower's VSS landing to the cascode's VB3 column
+landing_x, landing_y = at(fol, 0.0, 0.785)
 _, cas_top = at(cas, 0, 29.2)
-kit.rect(top, "Metal5", ring_x - 1.5, cas_top - 0.5, ring_x + 1.5, ring_y + 0.3)
+return_w = kit.width(RETURN_MA)
+kit.rect(top, "Metal5", landing_x, cas_top - 0.5, landing_x + return_w, landing_y)
 
 # ---------------------------------------------------------------------------
 # VDD: TopMetal1 trunk from the cg's VDD plates to the top edge
 # ---------------------------------------------------------------------------
 
+kit.within(VDD_MA, SUPPLY_W, "VDD trunk", kit.MA_PER_UM_TM1)
 kit.rect(top, "TopMetal1", TRUNK_X, -10.0, TRUNK_X + SUPPLY_W, edge.top)
 
 # PMOS rail of the bias block
 rail_x, rail_y = at(bias, 4.0, 24.38)
+kit.enough(4, BIAS_MA, what="bias rail stack")
+kit.enough(1, BIAS_MA, kit.MA_PER_TOPVIA1, "bias rail TopVia1")
 stack(rail_x, rail_y, "Metal1", "TopMetal1")
 kit.rect(top, "TopMetal1", TRUNK_X, rail_y - 1.58, rail_x + 0.95, rail_y + 1.42)
 
-# VDD bus of the follower
+# VDD bar of the follower, one bar wide to keep its space from the VSS bar
 vdd_x, vdd_y = at(fol, -4.5, 4.125)
-kit.rect(top, "Metal2", vdd_x, vdd_y - 0.375, vdd_x + 1.7, vdd_y + 0.375)
-stack(vdd_x + 0.9, vdd_y, "Metal2", "TopMetal1")
-kit.rect(top, "TopMetal1", vdd_x + 0.08, vdd_y - 1.4, TRUNK_X + SUPPLY_W, vdd_y + 1.4)
+kit.within(FOLLOWER_MA, BAR, "follower VDD tie", kit.MA_PER_UM_TM1)
+kit.rect(top, "TopMetal1", vdd_x - 0.5, vdd_y - BAR / 2, TRUNK_X + SUPPLY_W, vdd_y + BAR / 2)
 
 # The cascode has no device on VDD. Its pad is tied to the far end of the
 # follower's VDD bus on Metal3, which keeps clear of the follower's gate
@@ -204,10 +250,13 @@ kit.rect(top, "Metal3", pd_x, pd_y - 0.15, edge.right, pd_y + 0.15)
 left = edge.left
 kit.pin(top, "TopMetal1", "RFIN", left, -1.0, left + PIN, 2.0)
 kit.pin(top, "Metal5", "VSS", left, 3.5, left + PIN, 5.5)
-kit.pin(top, "TopMetal1", "LD1", left, r1_y - 1.2, left + PIN, r1_y + 1.2)
-kit.pin(top, "Metal2", "LD2", left, r2_y - 0.6, left + PIN, r2_y + 0.6)
+kit.pin(top, "TopMetal1", "LD1", left, ld1_y - 1.2, left + PIN, ld1_y + 1.2)
+kit.pin(top, "Metal2", "LD2", left, r2_y - 0.6, left + PIN, r2_y - 0.6 + ld2_w)
 kit.pin(top, "TopMetal1", "RFOUT", left, out_y - 1.35, left + PIN, out_y + 1.35)
 kit.pin(top, "TopMetal1", "VDD", TRUNK_X, edge.top - PIN, TRUNK_X + SUPPLY_W, edge.top)
 kit.pin(top, "Metal3", "PD", edge.right - PIN, pd_y - 0.15, edge.right, pd_y + 0.15)
 
+print(f"LD1 strap {ld1_w} um on two layers, stack {ld1_columns}x{ld1_rows} and "
+      f"{ld1_top_columns}x{ld1_top_rows} TopVia1; LD2 strap {ld2_w} um; "
+      f"VSS strap {vss_w} um, follower's return {return_w} um")
 kit.write(layout, "elvon_core")

@@ -21,8 +21,6 @@ PMOS_Y      = 23.4      # top of the PMOS diffusions
 
 TRACK_Y     = 5.0       # lowest channel track
 TRACK_PITCH = 0.6
-TRACK_W     = 0.3
-STUB_W      = 0.22
 
 TIE_X       = 1.5       # VSS from the NMOS rail to its track
 STRAP_X     = 0.35      # VSS on Metal5 up to the upper capacitors
@@ -97,10 +95,13 @@ RESISTORS = [
     ("XRF1", 0.5, 11.0, "R1",  "VB1", 4.9),
     ("XRF4", 0.5, 48.0, "R4",  "VB4", 8.3),
     ("XRB",  1.0, 23.9, "SB",  "VSS", 12.0),
-    ("XRS1", 1.0, 1.8,  "S1",  "VSS", 15.5),
+    ("XRS1", 1.0, 48.4, "S1",  "VSS", 15.5),
     ("XRF2", 0.5, 38.0, "R2",  "VB2", 21.0),
     ("XRF3", 0.5, 38.0, "PDB", "VB3", 24.5),
 ]
+
+# rsil, whose temperature coefficient follows the coil metal of Ls
+SILICIDED = {"XRS1"}
 
 # capacitors, left to right in each row: name, side, net
 LOW_CAPS = [
@@ -112,6 +113,25 @@ HIGH_CAPS = [
     ("XCF2", 40.0, "VB2"),
     ("XCF3", 40.0, "VB3"),
 ]
+
+# ---------------------------------------------------------------------------
+# Currents (mA, see kit)
+# ---------------------------------------------------------------------------
+
+# The replica branches are the largest. Every wire here is held by the
+# process's least widths rather than by its current.
+RAIL_MA     = kit.BIAS_MA           # each rail and its tie to the level above
+TRACK_MA    = kit.TIE_MA            # VSS track, the busiest, and its one tie
+STUB_MA     = kit.BRANCH_MA         # a stub, its vias and a strip's rail drop
+
+TRACK_W     = kit.width(TRACK_MA, 0.3)
+STUB_W      = kit.width(STUB_MA, 0.22)
+if TRACK_W > TRACK_PITCH - 0.21:
+    raise RuntimeError(f"tracks of {TRACK_W} um do not fit their pitch")
+kit.within(RAIL_MA, NMOS_Y - 0.21, "rails")
+kit.within(STUB_MA, 0.16, "rail drop")
+kit.enough(1, STUB_MA, what="stub via")
+kit.enough(1, TRACK_MA, what="VSS tie")
 
 layout, top = kit.new_layout("lna_bias")
 track_y = {net: TRACK_Y + TRACK_PITCH * i for i, net in enumerate(TRACKS)}
@@ -242,8 +262,13 @@ line_ends = {}
 
 for index, (name, w, l, left, right, y) in enumerate(RESISTORS):
     x = res_x + RES_STAGGER * index
-    kit.place(top, "rppd", {"w": f"{w:g}u", "l": f"{l:g}u", "b": "0"}, x, y + w / 2, rotation=270)
-    left_x, right_x = x - 0.28, x + l + 0.28
+    if name in SILICIDED:
+        kit.place(top, "rsil", {"w": f"{w:g}u", "l": f"{l:g}u"}, x, y + w / 2, rotation=270)
+        head = 0.20
+    else:
+        kit.place(top, "rppd", {"w": f"{w:g}u", "l": f"{l:g}u", "b": "0"}, x, y + w / 2, rotation=270)
+        head = 0.28
+    left_x, right_x = x - head, x + l + head
     via("Via1", left_x, y)
     stubs.append((left, left_x, y, "Metal2"))
     if right in track_y:

@@ -2,6 +2,7 @@
 # lna_cascode.py   layout of the cascode second stage
 # ---------------------------------------------------------------------------
 
+import math
 import pathlib
 import sys
 
@@ -53,6 +54,21 @@ CT          = 6.5
 CT_X        = R2_X + 12.0
 CT_Y        = 6.6
 
+VSS_TOP     = -1.01     # VSS bus top, clear of the G2 stacks
+
+# ---------------------------------------------------------------------------
+# Currents (mA, see kit)
+# ---------------------------------------------------------------------------
+
+# The V strips feed M2's sources, the O strips take M3's drains. S3 passes
+# current from M3 to M2 finger by finger, and only the surplus of the two
+# strips between O pairs runs along its bus.
+STAGE_MA    = kit.CASCODE_MA                # R2, its vias, LD2 pin
+VSS_MA      = kit.CASCODE_MA                # VSS bus, corner stacks, plate bars
+V_STRIP_MA  = 2 * kit.CASCODE_MA / 20       # V stub, two M2 fingers
+O_STRIP_MA  = 2 * kit.CASCODE_MA / 24       # O stub, two M3 fingers
+S3_MA       = 9 * (kit.CASCODE_MA / 20 - kit.CASCODE_MA / 24)    # S3 bus, nine strips fed
+
 layout, top = kit.new_layout("lna_cascode")
 
 
@@ -64,9 +80,9 @@ def gate_x(j):
     return 0.405 + PITCH * j
 
 
-def stack(x, y, bottom, top_layer):
+def stack(x, y, bottom, top_layer, columns=2, rows=2):
     kit.place(top, "via_stack", {"b_layer": bottom, "t_layer": top_layer,
-                                 "vn_columns": 2, "vn_rows": 2}, x, y)
+                                 "vn_columns": columns, "vn_rows": rows}, x, y)
 
 
 def via1(x, y):
@@ -124,8 +140,24 @@ for k in range(FINGERS + 1):
     else:
         kit.rect(top, "Metal2", x - 0.13, 1.19, x + 0.13, OUT_Y + 0.35)
 
-kit.rect(top, "Metal3", strip_x(1) - 0.2, 0.85, strip_x(FINGERS - 1) + 0.2, 1.15)
-kit.rect(top, "Metal2", strip_x(2) - 0.13, OUT_Y - 0.35, strip_x(FINGERS - 2) + 0.13, OUT_Y + 0.35)
+kit.within(V_STRIP_MA * (2.0 - 0.805) / 2.0, 0.16, "V strip past its vias")
+kit.within(O_STRIP_MA * 1.195 / 2.0, 0.16, "O strip past its vias")
+kit.within(V_STRIP_MA, 0.26, "V stub")
+kit.within(O_STRIP_MA, 0.26, "O stub")
+s3_w = kit.width(S3_MA, 0.3)
+kit.rect(top, "Metal3", strip_x(1) - 0.2, 1.0 - s3_w / 2, strip_x(FINGERS - 1) + 0.2, 1.0 + s3_w / 2)
+
+# The OUT bus carries the O strips beyond R2 to its plate.
+o_xs = [strip_x(2 * i) for i, kind in enumerate(OUTER) if kind == "O"]
+out_bus_ma = O_STRIP_MA * max(sum(x < R2_X for x in o_xs), sum(x > R2_X + 10.0 for x in o_xs))
+out_bus_w = kit.width(out_bus_ma, 0.7)
+kit.rect(top, "Metal2", strip_x(2) - 0.13, OUT_Y - out_bus_w / 2, strip_x(FINGERS - 2) + 0.13, OUT_Y + out_bus_w / 2)
+
+# VSS bus over the ring's lower side, which all V stubs reach. It carries
+# the whole stage current to either corner, so either side can take it
+# alone.
+vss_w = kit.width(VSS_MA)
+kit.rect(top, "Metal2", RING_LEFT, VSS_TOP - vss_w, RING_RIGHT, VSS_TOP)
 
 # ---------------------------------------------------------------------------
 # Substrate ring
@@ -166,10 +198,15 @@ for column_x in (LEFT_X, RIGHT_X):
     kit.rect(top, "TopMetal1", column_x + BIG / 2 - 2.5, gap_y - 0.6,
              column_x + BIG / 2 + 2.5, gap_y + BIG_GAP + 0.6)
 
-# VSS plates to the ring sides
+# VSS bus to the plates, from a stack at each lower corner of the ring
+corner_rows = 3
+corner_columns = math.ceil(kit.cuts(VSS_MA) / corner_rows)
+kit.enough(corner_columns * corner_rows, VSS_MA, what="VSS corner stack")
+corner_y = VSS_TOP - vss_w / 2
 for x, plate_x in ((RING_LEFT + 0.5, LEFT_X + BIG), (RING_RIGHT - 0.5, RIGHT_X)):
-    stack(x, 1.0, "Metal1", "Metal5")
-    kit.rect(top, "Metal5", min(x, plate_x) - 0.35, 0.70, max(x, plate_x) + 0.35, 1.30)
+    stack(x, corner_y, "Metal1", "Metal5", corner_columns, corner_rows)
+    kit.rect(top, "Metal5", min(x, plate_x) - 0.35, corner_y - vss_w / 2,
+             max(x, plate_x) + 0.35, corner_y + vss_w / 2)
 
 # G3 feed
 stack(STACK_RIGHT, G3_Y, "Metal1", "TopMetal1")
@@ -182,7 +219,7 @@ kit.rect(top, "TopMetal1", STACK_RIGHT - 0.82, G3_Y - 0.82, RIGHT_X + 0.8, G3_Y 
 kit.place(top, "rppd", {"w": "10u", "l": "2.8u", "b": "0"}, R2_X, R2_Y)
 r2_low = R2_Y - 0.28     # centre of its lower terminal
 kit.rect(top, "Metal2", R2_X, OUT_Y - 0.35, R2_X + 10.0, r2_low + 0.15)
-for i in range(24):
+for i in range(kit.enough(24, STAGE_MA, what="R2 lower vias")):
     via1(R2_X + 0.4 + 0.41 * i, r2_low)
 
 kit.place(top, "cmim", {"w": f"{CT:g}u", "l": f"{CT:g}u"}, CT_X, CT_Y)
@@ -210,4 +247,6 @@ kit.pin(top, "TopMetal1", "VB3", RIGHT_X + 5.0, BIG_BOTTOM + 5.0, RIGHT_X + BIG 
 kit.rect(top, "Metal2", 1.0, R2_Y, 3.0, R2_Y + 1.0)
 kit.pin(top, "Metal2", "VDD", 1.0, R2_Y, 3.0, R2_Y + 1.0)
 
+print(f"VSS bus {vss_w} um and {corner_columns}x{corner_rows} corner stacks for {VSS_MA:.2f} mA; "
+      f"OUT bus {out_bus_w} um for {out_bus_ma:.2f} mA; S3 bus {s3_w} um for {S3_MA:.2f} mA")
 kit.write(layout, "lna_cascode")

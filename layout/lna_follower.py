@@ -40,6 +40,24 @@ XCB_TOP     = -6.0
 PIN_LEFT    = RING_LEFT - 2.0
 PIN_RIGHT   = RING_RIGHT + 2.0
 
+BAR         = 1.64      # TopMetal1 least width
+VSS_Y       = 0.475     # centres of the VSS and VDD bands and their bars
+VDD_Y       = M4_Y + 1.525
+VB4_TOP     = VSS_Y - BAR / 2 - 1.64
+VB4_VIA_Y   = VB4_TOP - 0.42 - 0.21
+LANDING     = -0.62     # right end of the VSS bar's TopVia1 row
+
+# ---------------------------------------------------------------------------
+# Currents (mA, see kit)
+# ---------------------------------------------------------------------------
+
+VDD_MA      = kit.M4_MA                     # VDD band, its stacks and bar
+VSS_MA      = kit.M5_MA                     # VSS band, its stacks, bar, landing
+OUT_MA      = kit.LOAD_MA                   # OUT pin
+M4_STRIP_MA = 2 * kit.M4_MA / FINGERS       # one strip between two fingers
+M5_STRIP_MA = 2 * kit.M5_MA / FINGERS
+STACK_MA    = min(4 * kit.MA_PER_VIA, kit.MA_PER_TOPVIA1)   # 2 by 2, one TopVia1
+
 layout, top = kit.new_layout("lna_follower")
 
 
@@ -83,12 +101,50 @@ kit.rect(top, "Metal1", M4_X + 0.25, M4_Y + 2.21, M4_X + M4_W - 0.25, M4_Y + 2.7
 kit.rect(top, "Metal2", RING_LEFT, 0.10, RING_RIGHT, 0.85)
 kit.rect(top, "Metal2", 0.10, 1.15, PIN_RIGHT, 1.90)
 kit.rect(top, "Metal2", M4_X + 0.10, 1.15, M4_X + M4_W - 0.10, M4_Y + 0.85)
-kit.rect(top, "Metal2", PIN_LEFT, M4_Y + 1.15, M4_X + M4_W + 0.20, M4_Y + 1.90)
+kit.rect(top, "Metal2", M4_X - 0.10, M4_Y + 1.15, M4_X + M4_W + 0.20, M4_Y + 1.90)
+
+# The M5 drains beyond M4 reach it along the OUT band alone.
+m5_drains = [0.15 + M5_PITCH * k for k in range(1, FINGERS, 2)]
+out_band_ma = M5_STRIP_MA * max(sum(x < M4_X + 0.10 for x in m5_drains),
+                                sum(x > M4_X + M4_W - 0.10 for x in m5_drains))
+kit.within(M4_STRIP_MA * 1.185 / 2.0, 0.16, "M4 strip past its vias")
+kit.within(M5_STRIP_MA * 1.185 / 2.0, 0.16, "M5 strip past its vias")
+kit.within(out_band_ma, 0.75, "OUT band beyond M4")
+kit.within(OUT_MA, 0.75, "OUT pin")
 
 # VSS bus down to the ring on both sides
 for x in (RING_LEFT + 0.5, RING_RIGHT - 0.5):
     for y in (0.25, 0.70):
         kit.rect(top, "Via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+# ---------------------------------------------------------------------------
+# Supply bars: both bands lifted to TopMetal1
+# ---------------------------------------------------------------------------
+
+# Each band carries its device's whole current, more than 0.75 um of Metal2
+# holds, so stacks along it take the strips nearest to them up to a bar.
+# The VSS bar ends in a row of TopVia1 on Metal5 left of the ring, where
+# the level above picks it up.
+vdd_strips = [(M4_X + 0.15 + M4_PITCH * k, M4_STRIP_MA / (2 if k in (0, FINGERS) else 1))
+              for k in range(0, FINGERS + 1, 2)]
+vss_strips = [(0.15 + M5_PITCH * k, M5_STRIP_MA / (2 if k in (0, FINGERS) else 1))
+              for k in range(0, FINGERS + 1, 2)]
+vdd_xs, vdd_stack_ma, vdd_band_ma = kit.spread(vdd_strips, M4_X, M4_X + M4_W, STACK_MA, 0.75)
+vss_xs, vss_stack_ma, vss_band_ma = kit.spread(vss_strips, 0.0, M5_W, STACK_MA, 0.75)
+for xs, y in ((vdd_xs, VDD_Y), (vss_xs, VSS_Y)):
+    for x in xs:
+        kit.place(top, "via_stack", {"b_layer": "Metal2", "t_layer": "TopMetal1",
+                                     "vn_columns": 2, "vn_rows": 2}, x, y)
+kit.within(VDD_MA, BAR, "VDD bar", kit.MA_PER_UM_TM1)
+kit.within(VSS_MA, BAR, "VSS bar", kit.MA_PER_UM_TM1)
+kit.rect(top, "TopMetal1", PIN_LEFT, VDD_Y - BAR / 2, vdd_xs[-1] + 0.82, VDD_Y + BAR / 2)
+
+landing_cuts = kit.cuts(VSS_MA, kit.MA_PER_TOPVIA1)
+landing_left = LANDING - 0.42 - 0.84 * (landing_cuts - 1)
+kit.enough(kit.via_array(top, "TopVia1", landing_left, VSS_Y - 0.21, LANDING, VSS_Y + 0.21),
+           VSS_MA, kit.MA_PER_TOPVIA1, "VSS landing")
+kit.rect(top, "Metal5", landing_left - 0.1, VSS_Y - 0.31, LANDING + 0.1, VSS_Y + 0.31)
+kit.rect(top, "TopMetal1", landing_left - 0.42, VSS_Y - BAR / 2, vss_xs[-1] + 0.82, VSS_Y + BAR / 2)
 
 # ---------------------------------------------------------------------------
 # Gate stopper XRS on top of the G4 bar
@@ -136,12 +192,15 @@ kit.rect(top, "TopMetal1", CENTRE - 2.5, XCC_Y + XCC_SIZE - 0.55, CENTRE + 2.5, 
 xcb_x = CENTRE - XCB_SIZE / 2
 kit.place(top, "cmim", {"w": "30u", "l": "30u"}, xcb_x, XCB_TOP - XCB_SIZE)
 
+# The gate goes down on Metal5 and meets TopMetal1 below the VSS bar.
 stack_xs = (2.5, CENTRE, M5_W - 2.5)
 for x in stack_xs:
-    kit.place(top, "via_stack", {"b_layer": "Metal1", "t_layer": "TopMetal1",
+    kit.place(top, "via_stack", {"b_layer": "Metal1", "t_layer": "Metal5",
                                  "vn_columns": 2, "vn_rows": 2}, x, -0.75)
-kit.rect(top, "TopMetal1", stack_xs[0] - 0.82, -1.57, stack_xs[-1] + 0.82, 0.07)
-kit.rect(top, "TopMetal1", CENTRE - 2.5, XCB_TOP - 3.0, CENTRE + 2.5, -1.57)
+    kit.rect(top, "Metal5", x - 0.35, VB4_VIA_Y - 0.31, x + 0.35, -0.75)
+    kit.rect(top, "TopVia1", x - 0.21, VB4_VIA_Y - 0.21, x + 0.21, VB4_VIA_Y + 0.21)
+kit.rect(top, "TopMetal1", stack_xs[0] - 0.82, VB4_TOP - BAR, stack_xs[-1] + 0.82, VB4_TOP)
+kit.rect(top, "TopMetal1", CENTRE - 2.5, XCB_TOP - 3.0, CENTRE + 2.5, VB4_TOP)
 
 # bottom plate to the ring
 for x in (xcb_x + 2.0, xcb_x + XCB_SIZE - 2.0):
@@ -153,11 +212,14 @@ for x in (xcb_x + 2.0, xcb_x + XCB_SIZE - 2.0):
 # Ports
 # ---------------------------------------------------------------------------
 
-kit.pin(top, "Metal2", "VDD", PIN_LEFT, M4_Y + 1.15, PIN_LEFT + 1.0, M4_Y + 1.90)
+kit.pin(top, "TopMetal1", "VDD", PIN_LEFT, VDD_Y - BAR / 2, PIN_LEFT + 1.0, VDD_Y + BAR / 2)
 kit.pin(top, "Metal1", "VSS", RING_LEFT + 3.0, RING_BOTTOM, RING_RIGHT - 3.0, RING_BOTTOM + RING)
 kit.pin(top, "TopMetal1", "IN", CENTRE - 2.5, XCC_Y + XCC_SIZE + 2.0, CENTRE + 2.5, XCC_Y + XCC_SIZE + 3.0)
 kit.pin(top, "Metal2", "OUT", PIN_RIGHT - 1.0, 1.15, PIN_RIGHT, 1.90)
 kit.pin(top, "TopMetal1", "VB4", CENTRE - 2.5, XCB_TOP + 0.5, CENTRE + 2.5, RING_BOTTOM - 0.5)
 kit.pin(top, "Metal1", "VG4", XRB_X + 0.02, XRB_Y + XRB_L + 0.13, XRB_X + 0.48, XRB_Y + XRB_L + 0.43)
 
+print(f"VDD: {len(vdd_xs)} stacks of {vdd_stack_ma:.2f} mA at most, band {vdd_band_ma:.2f} mA; "
+      f"VSS: {len(vss_xs)} stacks of {vss_stack_ma:.2f} mA at most, band {vss_band_ma:.2f} mA, "
+      f"{landing_cuts} TopVia1 to Metal5; OUT band beyond M4 {out_band_ma:.2f} mA")
 kit.write(layout, "lna_follower")

@@ -30,7 +30,7 @@ def test_table_marks_each_miss(tmp_path):
     assert text.count("   * - tt\n") == 2
     assert text.count("   * - ss_hot_low_rc_bcs\n") == 3
     assert "gain at ss_hot_low_rc_bcs: 10.5" in text
-    assert "0.9 L, Q 8" in text
+    assert "0.9 L, 1 C, Q 8" in text
 
 
 @pytest.mark.parametrize("low, high", [(79.9, 200), (200, 79.9)])

@@ -11,7 +11,7 @@ from conftest import run_ngspice, run_post
 FIGURES = {
     "ac": ["gain_min_db", "gain_max_db", "ripple_db", "gain_4g_db",
            "s11_max_db", "peak_gain_db", "stage1_peak_ghz", "stage2_peak_ghz",
-           "op_idd_ma"],
+           "op_idd_ma", "m1_current_ma", "m1_current_ratio"],
     "noise": ["source_noise_k", "nf_max_db", "nf_min_db", "resistor_noise_ratio",
               "op_idd_ma"],
     "function": ["gain_db", "op_idd_ma"],

@@ -198,6 +198,20 @@ def test_factor_of_two_and_swapped_edge_are_seen():
     assert resonance(swapped) > 1.5 * resonance(low)
 
 
+@pytest.mark.parametrize("conductance, held", [(0.0, True), (4e-3, False)])
+def test_load_conductance_never_negative(conductance, held):
+    # a load whose coil reads 20 percent over the value held, as a drawn
+    # coil's shunt branches make it in band; the free solve gives a/d < 0
+    frequency = np.linspace(2e9, 7e9, 101)
+    omega = 2 * np.pi * frequency
+    gm, c, r, l = -0.01, 2.1e-13, 65.0, 4e-9
+    admittance = conductance + 1j * omega * c + 1 / (r + 1.2j * omega * l)
+    (a, b, d), _ = fit._branch_solve(frequency, admittance / gm, np.ones_like(omega), r, l)
+    assert a / d >= 0
+    assert (a == 0) == held
+    assert b / d == pytest.approx(c, rel=0.5)
+
+
 def test_dead_stage_fails():
     frequency = np.linspace(2e9, 7e9, 101)
     generator = np.random.default_rng(7)
@@ -364,13 +378,22 @@ def test_iip3_difference_either_way(model_iip3, lna_iip3):
     assert model.iip3_error_db(model_iip3, lna_iip3) == pytest.approx(1.5)
 
 
-def test_inductors_read_from_the_top_level(tmp_path):
-    values = model.inductors()
-    assert values == {"XLS": pytest.approx(7e-9, rel=1e-9, abs=0), "XL1": pytest.approx(26e-9, rel=1e-9, abs=0),
-                      "XL2": pytest.approx(4.4e-9, rel=1e-9, abs=0)}
-    (tmp_path / "top.spice").write_text("XLS RFIN VSS inductor_q10 l=7n\n")
-    with pytest.raises(rf.MeasureError, match="XL1"):
-        model.inductors(tmp_path / "top.spice")
+def test_inductors_read_from_the_coil_file(tmp_path):
+    (tmp_path / "coils.spice").write_text(".param ls_l = 6.9n l1_l = 17.4n\n.param l2_l = 4.49n\n")
+    values = model.inductors(tmp_path / "coils.spice")
+    assert values == {"XLS": pytest.approx(6.9e-9, rel=1e-9, abs=0), "XL1": pytest.approx(17.4e-9, rel=1e-9, abs=0),
+                      "XL2": pytest.approx(4.49e-9, rel=1e-9, abs=0)}
+    (tmp_path / "short.spice").write_text(".param ls_l = 6.9n l2_l = 4.49n\n")
+    with pytest.raises(rf.MeasureError, match="l1_l"):
+        model.inductors(tmp_path / "short.spice")
+
+
+def test_block_decks_place_the_configuration_coils(tmp_path):
+    for deck in model.BLOCK_DECKS:
+        model.check_coils(model.ROOT / "benches" / "model" / deck)
+    (tmp_path / "own.sp").write_text("XLS rfin 0 coil_ls\nXL1 vdd ld1 inductor_q10 l=26n\nXL2 vdd ld2 coil_l2\n")
+    with pytest.raises(rf.MeasureError, match="inductor_q10"):
+        model.check_coils(tmp_path / "own.sp")
 
 
 # ---------------------------------------------------------------------------
@@ -433,3 +456,23 @@ def test_garbled_capacitor_fails():
 def test_nodeset_follows_the_netlist():
     assert "v(xdut.xcore.xbias_ng)=0.44" in model.nodeset_include(".subckt elvon_core\nX1 xbias_ng 0 r\n")
     assert "v(xdut.xcore.xbias.ng)=0.44" in model.nodeset_include(".subckt elvon_core\nXBIAS a b lna_bias\n")
+
+
+# ---------------------------------------------------------------------------
+# ngspice logs of the model bench
+# ---------------------------------------------------------------------------
+
+RECOVERED = "Warning: singular matrix:  check node xdut.xcore.vg4\nNote: Dynamic gmin stepping completed\n"
+
+
+@pytest.mark.parametrize("log, problem", [
+    ("No. of Data Rows : 1\n", None),
+    (RECOVERED + RECOVERED, None),
+    (RECOVERED + "Warning: singular matrix:  check node x\n", "singular matrix"),
+    ("Warning: singular matrix:  check node x\nWarning: singular matrix:  check node x\n"
+     "Note: Dynamic gmin stepping completed\n", "singular matrix"),
+    (RECOVERED + "Error: no convergence\n", "error"),
+    ("doAnalyses: TRAN:  Timestep too small\n", "timestep too small"),
+])
+def test_deck_log_problems(log, problem):
+    assert model.log_problem(log) == problem

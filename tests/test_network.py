@@ -101,6 +101,20 @@ def test_ac_figures_match_closed_form(network_run):
     assert figures["op_idd_ma"] == pytest.approx(5.0, rel=1e-4)
 
 
+@pytest.mark.parametrize("corner, ratio", [("tt", 4.0 / 4.003), ("ss_cold_low", 4.0 / 2.338)])
+def test_m1_current_against_its_design_value(network_run, corner, ratio):
+    result = run_post("ac", network_run, corner=corner)
+    assert result.returncode == 0, result.stderr
+    assert result.figures["m1_current_ma"] == pytest.approx(4.0, rel=1e-6)
+    assert result.figures["m1_current_ratio"] == pytest.approx(ratio, rel=1e-5)
+
+
+def test_m1_current_has_no_ratio_off_the_corners(network_run):
+    result = run_post("ac", network_run, corner="ff_hot_low")
+    assert result.returncode == 0, result.stderr
+    assert "m1_current_ratio" not in result.figures
+
+
 def test_stage_peaks_match_resonance(network_run):
     # 20 MHz grid, so a peak is found within 10 MHz of the resonance
     result = run_post("ac", network_run)

@@ -43,7 +43,7 @@ def test_truncated_raw_file_fails_the_run(network_copy):
     cut_in_half(network_copy / "ac.raw")
     result = run_post("ac", network_copy)
     assert result.returncode != 0
-    assert set(result.figures) == {"op_idd_ma"}
+    assert set(result.figures) == {"op_idd_ma", "m1_current_ma", "m1_current_ratio"}
     lines = result.stderr.strip().splitlines()
     assert len(lines) == 1 and "ac.raw" in lines[0]
 

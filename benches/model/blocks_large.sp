@@ -5,7 +5,6 @@ ELVON model: one large tone through the four blocks in a chain
 
 .include header.spice
 .include cells.spice
-.include inductor_q10.spice
 .include wires.spice
 
 * supply and power-down
@@ -19,10 +18,10 @@ RS    vs   port 50
 CBLK  port rfin 10n
 CPAD  rfin 0    150f
 
-* blocks and inductors, as in elvon_lna
-XLS   rfin 0    inductor_q10 l=7n
-XL1   vdd  ld1  inductor_q10 l=26n
-XL2   vdd  ld2  inductor_q10 l=4.4n
+* blocks and coils, as in elvon_lna
+XLS   rfin 0    coil_ls
+XL1   vdd  ld1  coil_l1
+XL2   vdd  ld2  coil_l2
 XCG   vdd 0 rfin d1 ld1 vb1        lna_cg
 XCAS  vdd 0 d1 d3 ld2 vb2 vb3      lna_cascode
 XFOL  vdd 0 d3 rfout vb4 vg4       lna_follower

@@ -7,7 +7,6 @@ ELVON model: small-signal and noise runs of the four blocks in a chain
 * the blocks' netlists.
 .include header.spice
 .include cells.spice
-.include inductor_q10.spice
 .include wires.spice
 
 * supply and power-down
@@ -21,10 +20,10 @@ CBLK  port pad  10n
 CPAD  pad  0    150f
 VIN   pad  rfin 0
 
-* blocks and inductors, as in elvon_lna
-XLS   rfin 0    inductor_q10 l=7n
-XL1   vdd  ld1  inductor_q10 l=26n
-XL2   vdd  ld2  inductor_q10 l=4.4n
+* blocks and coils, as in elvon_lna
+XLS   rfin 0    coil_ls
+XL1   vdd  ld1  coil_l1
+XL2   vdd  ld2  coil_l2
 XCG   vdd 0 rfin d1 ld1 vb1        lna_cg
 XCAS  vdd 0 d1 d3 ld2 vb2 vb3      lna_cascode
 XFOL  vdd 0 d3 rfout vb4 vg4       lna_follower

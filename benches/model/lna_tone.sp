@@ -5,7 +5,6 @@ ELVON model: two-tone run of the whole LNA, for the comparison
 
 .include header.spice
 .include cells.spice
-.include inductor_q10.spice
 .include elvon_lna.spice
 
 * supply and power-down

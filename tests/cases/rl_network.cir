@@ -39,7 +39,19 @@ g2      0      d3     d1     0    10m
 r2      d3     0      300    noisy=0
 l2      d3     0      1n
 c2      d3     0      1.147p
+
+* source coil carrying a 4 mA stand-in for M1, as the benches read it
+im1     0      s      dc 4m
+xls     s      0      source_coil
 .ends stages
+
+.subckt source_coil a b
+xl      a      b      coil_core
+.ends source_coil
+
+.subckt coil_core a b
+lmain   a      b      1n
+.ends coil_core
 
 * twin of the source resistor, at the circuit's 290 K
 its     0      ts     dc 0 ac 1
