@@ -932,3 +932,11 @@ signoff counts only plain R and C lines in such a netlist and takes inductor2 fo
 The whole-LNA benches carried a .nodeset on the bias loop under its hierarchical names, with a comment saying that signoff renames them for the extracted core. signoff does not, so ngspice ignored the line in every extracted run. The line and its comment are gone from the benches that run on the extracted core, whose operating point starts the loop through its start-up branch at every corner, and op_idd_ma still voids a run under 2 mA. block_core names the flat extraction's nodes (xbias_ng), and headroom, which runs on the schematic only, keeps the hierarchical ones.
 
 In the 30 mismatch samples of the ac bench at ss_hot_low (``make figures``, drawn coils), M1's current lies between 0.879 and 1.123 of the design value of that corner, because the samples move the replica and M1 apart and the design value is the corner's nominal one. Row m1_current judges the four corners only.
+
+
+25 Resistance extraction of the core
+====================================
+
+The core is extracted for capacitance only. One run of signoff/elvon.toml's ac, linearity and startup benches at tt with parasitics = "rc" on elvon_core (1511 resistors in the netlist, scratch copy of the project) took 266 s for linearity against 126 s and 216 s for startup against 96 s. The clean-clone CI took 1247 s on eight cores and 2599 s on two (``taskset -c 0,1``), so the same factor on the extracted runs would bring the two-core run to some 80 to 90 minutes, past the 80 minutes allowed for it, and resistance extraction was not adopted.
+
+The same run shows what the wires' resistance costs: least gain 18.01 dB against 18.97 dB at tt, IIP3 -4.85 against -3.96 dBm, 9.80 against 10.11 mW, and M1 at 1.023 of its design value against 1.014. These rows keep their margins at tt, and the other corners were not run with resistance.

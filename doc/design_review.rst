@@ -276,8 +276,8 @@ The landed design was read as netlists, layouts, decks and run logs, and measure
    * - Q8 CI time on two cores
      - Some 40 minutes on eight cores would be some 160 minutes on two.
      - serious
-     - CI time is measured on two cores. The core stays extracted for capacitance only, because resistance extraction lengthens every ngspice run of the extracted core and the two-core run already takes most of the 80 minutes that the plan allows for it.
-     - The closing note's CI times on this machine and on two cores.
+     - CI time is measured on two cores: 2599 s (43 minutes) with ``taskset -c 0,1 bash .ci/run`` on a clean clone, against 1247 s on eight cores. The core stays extracted for capacitance only. With parasitics = "rc" on elvon_core the linearity bench at tt took 266 s against 126 s and the startup bench 216 s against 96 s, so the extracted runs, which make up most of CI, would take some 2.1 to 2.3 times as long, about 80 to 90 minutes on two cores, past the 80 minutes that the plan allows (design notes, section 25).
+     - The two-core and eight-core CI runs of the closing note.
    * - Q9 the coil model held only to itself
      - Tests of the model against its own equations leave the fringing and substrate branches unchecked.
      - moderate
