@@ -49,7 +49,6 @@ VERILOG_A    = ROOT / "model" / "elvon_lna.va"
 COIL_VALUES   = {"XLS": "ls_l", "XL1": "l1_l", "XL2": "l2_l"}
 COIL_LINE     = re.compile(r"^(XLS|XL1|XL2)\s+\S+\s+\S+\s+(\S+)", re.IGNORECASE)
 COIL_CELLS    = {"XLS": "coil_ls", "XL1": "coil_l1", "XL2": "coil_l2"}
-SPICE_SCALE   = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
 # ---------------------------------------------------------------------------
@@ -57,10 +56,10 @@ SPICE_SCALE   = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 # ---------------------------------------------------------------------------
 
 def _spice_number(text):
-    match = re.fullmatch(r"([0-9.eE+-]+)([fpnum]?)", text.strip())
-    if not match:
-        raise MeasureError(f"{text!r} is not a SPICE number")
-    return float(match.group(1)) * SPICE_SCALE.get(match.group(2).lower(), 1.0)
+    try:
+        return coils.spice_number(text)
+    except coils.CoilError as error:
+        raise MeasureError(str(error)) from error
 
 
 def inductors(path=coils.COILS):

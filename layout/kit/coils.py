@@ -13,6 +13,8 @@ NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[gkmunpf])?",
 
 def geometry(coil, path=COILS):
     """Width, space and inner diameter in um and the turns of coil (ls, l1 or l2)."""
+    # KLayout's Python has no spicelib, which the elvon package imports, so
+    # the coil file is read here rather than through elvon.coils.
     values = {}
     for line in pathlib.Path(path).read_text().splitlines():
         if line.lower().startswith(".param"):
