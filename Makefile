@@ -56,7 +56,8 @@ test: pytest layout coil-check signoff-all pending
 
 # The datasheet's table takes every row of both configurations from their
 # own runs, signoff/elvon.toml on the lumped coils and elvon_coils.toml on
-# the drawn coils' models, with the mismatch samples of row gain_mismatch.
+# the drawn coils' models, with the mismatch samples of rows gain_mismatch
+# and iip3_mismatch.
 # The curves come from the drawn coils' runs. FIGURE_SOURCE names the
 # netlist of the runs in each footer, and schematic adds --schematic. The
 # PNGs are committed.
@@ -88,6 +89,7 @@ endef
 figures: venv layout
 	$(call figure_runs,$(MAIN))
 	$(call figure_runs,signoff/elvon_coils.toml)
+	$(call figure_run,signoff/elvon_coils.toml,linearity_short,--samples 30)
 	$(BIN)/python3 -m elvon.plots $(CURVE_CONFIG) $(FIGURE_RUNS)/$(basename $(notdir $(CURVE_CONFIG))) \
 	    doc/figures "$(FIGURE_SOURCE), drawn coils"
 
@@ -169,16 +171,22 @@ coils: venv
 # Corner crossings
 # ---------------------------------------------------------------------------
 
-# Run by hand, outside CI, on the schematic. A missed row is marked in the
-# table; a run that leaves a figure out stops the table.
+# Run by hand, outside CI, on the schematic. The blocks and the whole LNA
+# run with the lumped coils, and the whole LNA again with the drawn coils'
+# models. A missed row is marked in the table; a run that leaves a figure
+# out stops the table.
 CROSSINGS := crossings/elvon_crossings.toml
-CROSSING_BENCHES := block_cg block_cascode block_follower block_bias headroom ac noise linearity
+CROSSING_LNA_BENCHES := headroom ac noise linearity
+CROSSING_BENCHES := block_cg block_cascode block_follower block_bias $(CROSSING_LNA_BENCHES)
 
 .PHONY: crossings
 
 crossings: venv
 	-signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --schematic --samples 0 -j 6 --out build/crossings
-	$(BIN)/python3 -m elvon.crossings $(CROSSINGS) build/crossings/spec/values.csv doc/crossings.rst
+	-signoff sim $(CROSSINGS) $(CROSSING_LNA_BENCHES) -D coils=drawn --schematic --samples 0 -j 6 \
+	    --out build/crossings_drawn
+	$(BIN)/python3 -m elvon.crossings $(CROSSINGS) build/crossings/spec/values.csv \
+	    --drawn build/crossings_drawn/spec/values.csv doc/crossings.rst
 
 # ---------------------------------------------------------------------------
 # Records on the model and the coil sweep

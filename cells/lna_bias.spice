@@ -39,14 +39,23 @@ XMP3  R1  PG  VDD VDD  sg13_lv_pmos w=8u   l=0.5u  ng=1 m=4
 XMR1  R1  R1  S1  VSS  sg13_lv_nmos w=1.11u l=0.13u ng=1
 XRS1  S1  VSS VSS      rsil         w=1u   l=48.4u b=0
 
-* VB2 replica, 31 uA into 1/27 of M2
-* M2 runs near 23 uA/um at tt, where the third-order term of its
-* transconductance expands and offsets part of the cascode's compression.
-* At the 55 uA/um of the first cut both compressed. XMC2 cascodes the
-* replica at the low supply only. Where S3 rises above VGS2 it drops into
-* triode, the replica runs at VDS = VGS, and M2 carries 29 to 31 times the
-* replica current instead of 27.
-XMP4  R2  PG  VDD VDD  sg13_lv_pmos w=8u   l=0.5u  ng=1 m=2
+* VB2 replica, one mirror unit and a supply branch
+* M2's VDS is VDD less VGS3, so its IM3 null moves with the supply (near
+* 18 uA/um at 1.08 V and 27 uA/um at 1.2 V, at either temperature).
+* XRV2 adds (VDD - VB2) / 32 kohm to the mirror unit, so M2's current
+* follows the supply more than the temperature: 25, 20, 15 and 30 uA/um
+* at tt, ss_hot_low, ss_cold_low and ff_cold_high. XMC2 cascodes the
+* replica at the low supply only, so M2 carries some 30 times the replica
+* current.
+XMP4  R2  PG  VDD VDD  sg13_lv_pmos w=8u   l=0.5u  ng=1
+
+* supply branch, 32 kohm
+* At 27 kohm M2 sat on its IM3 null at 1.32 V, where the fifth-order
+* products of the -30 dBm two-tone set the IM3 and its slope left 2.5 to
+* 3.5 dB per dB (design notes, section 27). XMV2 opens the branch in
+* power-down.
+XMV2  RV  PD  VDD VDD  sg13_lv_pmos w=2u   l=0.13u ng=1
+XRV2  RV  R2  VSS      rppd         w=0.5u l=62u   b=0
 XMC2  R2  VB3 Y2  VSS  sg13_lv_nmos w=1.79u l=0.13u ng=1
 XMR2  Y2  R2  VSS VSS  sg13_lv_nmos w=1.49u l=0.13u ng=1
 

@@ -14,7 +14,7 @@ XRB   VB2 G2 VSS     rppd w=1u l=2.4u b=0
 XCB1  VB2 VSS        cap_cmim w=30u l=30u
 XCB2  VB2 VSS        cap_cmim w=30u l=30u
 
-* CS device M2, 40 um at 0.93 mA
+* CS device M2, 40 um at 0.98 mA
 XM2a  S3 G2 VSS VSS  sg13_lv_nmos w=8u l=0.13u ng=4 rfmode=1
 XM2b  S3 G2 VSS VSS  sg13_lv_nmos w=8u l=0.13u ng=4 rfmode=1
 XM2c  S3 G2 VSS VSS  sg13_lv_nmos w=8u l=0.13u ng=4 rfmode=1
@@ -36,7 +36,8 @@ XCB4  VB3 VSS        cap_cmim w=30u l=30u
 * load resistor, 80 ohm
 XR2   OUT LD2 VSS    rppd w=10u l=2.8u b=0
 
-* equaliser tank capacitance, 65 fF
-XCT   OUT VSS        cap_cmim w=6.5u l=6.5u
+* equaliser tank capacitance, none drawn
+* The follower's wide M4 puts some 50 fF on D3, which sets the cascode
+* peak near 5.2 GHz with L2 in place of a 65 fF capacitor here.
 
 .ends lna_cascode

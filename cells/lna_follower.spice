@@ -4,8 +4,9 @@
 
 .subckt lna_follower VDD VSS IN OUT VB4 VG4
 
-* coupling, 0.6 pF
-XCC   IN G4B cap_cmim w=20u l=20u
+* coupling, 1.0 pF
+* Against the 0.15 pF of M4's gate, so the follower keeps -3 dB from D3.
+XCC   IN G4B cap_cmim w=20u l=34u
 
 * gate bias from VG4, 10 kohm
 * VG4 is VDD in operation, so OUT is one VGS below it and M4's VDS equals
@@ -19,21 +20,35 @@ XRB   VG4 G4B VSS    rppd w=0.5u l=19u b=0
 * than 0.5 um, so the 80 ohm is a wider square.
 XRS   G4B G4 VSS     rppd w=2.5u l=0.5u b=0
 
-* follower M4, 96 um at 3.0 mA
-* Wide for a low VGS, so RFOUT keeps the sink above 0.3 V at 1.08 V and
-* -40 C with the body effect of the shared substrate.
-XM4a  VDD G4 OUT VSS sg13_lv_nmos w=8u l=0.13u ng=4 rfmode=1
-XM4b  VDD G4 OUT VSS sg13_lv_nmos w=8u l=0.13u ng=4 rfmode=1
-XM4c  VDD G4 OUT VSS sg13_lv_nmos w=8u l=0.13u ng=4 rfmode=1
-XM4d  VDD G4 OUT VSS sg13_lv_nmos w=8u l=0.13u ng=4 rfmode=1
-XM4e  VDD G4 OUT VSS sg13_lv_nmos w=8u l=0.13u ng=4 rfmode=1
-XM4f  VDD G4 OUT VSS sg13_lv_nmos w=8u l=0.13u ng=4 rfmode=1
-XM4g  VDD G4 OUT VSS sg13_lv_nmos w=8u l=0.13u ng=4 rfmode=1
-XM4h  VDD G4 OUT VSS sg13_lv_nmos w=8u l=0.13u ng=4 rfmode=1
-XM4i  VDD G4 OUT VSS sg13_lv_nmos w=8u l=0.13u ng=4 rfmode=1
-XM4j  VDD G4 OUT VSS sg13_lv_nmos w=8u l=0.13u ng=4 rfmode=1
-XM4k  VDD G4 OUT VSS sg13_lv_nmos w=8u l=0.13u ng=4 rfmode=1
-XM4l  VDD G4 OUT VSS sg13_lv_nmos w=8u l=0.13u ng=4 rfmode=1
+* follower M4, 192 um at 3.0 mA
+* Twice the width that 3.0 mA needs, for a VGS some 50 mV lower. RFOUT then sits higher, which gives M5 its headroom at the
+* hot, low-supply corner, and the follower mixes less of the 100 MHz and
+* 8 GHz products of M2 on D3 into IM3 (design notes, section 26). Drawn
+* as 48 fingers of 4 um, so each instance is two of them.
+XM4a  VDD G4 OUT VSS sg13_lv_nmos w=8u l=0.13u ng=2 rfmode=1
+XM4b  VDD G4 OUT VSS sg13_lv_nmos w=8u l=0.13u ng=2 rfmode=1
+XM4c  VDD G4 OUT VSS sg13_lv_nmos w=8u l=0.13u ng=2 rfmode=1
+XM4d  VDD G4 OUT VSS sg13_lv_nmos w=8u l=0.13u ng=2 rfmode=1
+XM4e  VDD G4 OUT VSS sg13_lv_nmos w=8u l=0.13u ng=2 rfmode=1
+XM4f  VDD G4 OUT VSS sg13_lv_nmos w=8u l=0.13u ng=2 rfmode=1
+XM4g  VDD G4 OUT VSS sg13_lv_nmos w=8u l=0.13u ng=2 rfmode=1
+XM4h  VDD G4 OUT VSS sg13_lv_nmos w=8u l=0.13u ng=2 rfmode=1
+XM4i  VDD G4 OUT VSS sg13_lv_nmos w=8u l=0.13u ng=2 rfmode=1
+XM4j  VDD G4 OUT VSS sg13_lv_nmos w=8u l=0.13u ng=2 rfmode=1
+XM4k  VDD G4 OUT VSS sg13_lv_nmos w=8u l=0.13u ng=2 rfmode=1
+XM4l  VDD G4 OUT VSS sg13_lv_nmos w=8u l=0.13u ng=2 rfmode=1
+XM4m  VDD G4 OUT VSS sg13_lv_nmos w=8u l=0.13u ng=2 rfmode=1
+XM4n  VDD G4 OUT VSS sg13_lv_nmos w=8u l=0.13u ng=2 rfmode=1
+XM4o  VDD G4 OUT VSS sg13_lv_nmos w=8u l=0.13u ng=2 rfmode=1
+XM4p  VDD G4 OUT VSS sg13_lv_nmos w=8u l=0.13u ng=2 rfmode=1
+XM4q  VDD G4 OUT VSS sg13_lv_nmos w=8u l=0.13u ng=2 rfmode=1
+XM4r  VDD G4 OUT VSS sg13_lv_nmos w=8u l=0.13u ng=2 rfmode=1
+XM4s  VDD G4 OUT VSS sg13_lv_nmos w=8u l=0.13u ng=2 rfmode=1
+XM4t  VDD G4 OUT VSS sg13_lv_nmos w=8u l=0.13u ng=2 rfmode=1
+XM4u  VDD G4 OUT VSS sg13_lv_nmos w=8u l=0.13u ng=2 rfmode=1
+XM4v  VDD G4 OUT VSS sg13_lv_nmos w=8u l=0.13u ng=2 rfmode=1
+XM4w  VDD G4 OUT VSS sg13_lv_nmos w=8u l=0.13u ng=2 rfmode=1
+XM4x  VDD G4 OUT VSS sg13_lv_nmos w=8u l=0.13u ng=2 rfmode=1
 
 * current sink M5, 96 um at 3.0 mA
 * Wide for a VDSAT near 0.2 V, below the 0.38 V that RFOUT keeps at the

@@ -107,7 +107,7 @@ Every figure of section 4 holds over the conditions below, which are the corners
      -
      - V
 
-The four corners are tt (1.2 V, 27 C), ss_hot_low (ss, 1.08 V, 85 C, resistors, capacitors and HBT wcs), ss_cold_low (ss, 1.08 V, -40 C, wcs) and ff_cold_high (ff, 1.32 V, -40 C, bcs). The mismatch row runs 30 fixed-seed process-and-mismatch samples at ss_hot_low. The coils are at their nominal geometry at every corner, and the drawn coils' models follow the temperature of the corner.
+The four corners are tt (1.2 V, 27 C), ss_hot_low (ss, 1.08 V, 85 C, resistors, capacitors and HBT wcs), ss_cold_low (ss, 1.08 V, -40 C, wcs) and ff_cold_high (ff, 1.32 V, -40 C, bcs). The mismatch rows run 30 fixed-seed process-and-mismatch samples, the gain at ss_hot_low and the IIP3 (drawn coils only) at ss_cold_low, the corner of least IIP3. The coils are at their nominal geometry at every corner, and the drawn coils' models follow the temperature of the corner.
 
 4 Electrical characteristics
 ============================
@@ -118,7 +118,90 @@ The table gives every row of both configurations, with the least, typical (tt) a
 
 .. include:: datasheet_rows.rst
 
-With the drawn coils the IIP3 at tt is -5.24 dBm, against -3.96 dBm with the lumped coils. It misses the retune's target of -5 dBm, which row iip3_target_typical holds on the lumped coils only, and the miss stands in signoff/pending (section 10). The drawn coils lower the noise figure by 0.12 to 0.16 dB at every corner and give 0.17 dB more least gain at ss_cold_low, while the lumped coils give the better IIP3 at every corner.
+The IIP3 is taken from two tones at 3.95 and 4.05 GHz at -40 and -30 dBm each, and every IIP3 row takes the lower of the two intercepts. Row im3_slope holds the slope of the IM3 between the two levels to 2.5 to 3.5 dB per dB, so that an IIP3 cannot rest on a cancelled third-order term whose residue is of fifth order. The IIP3 at each level and the IM3 at D1, D3 and RFOUT are in section 4.1. With the drawn coils the IIP3 at tt is -5.37 dBm, against -4.33 dBm with the lumped coils. It misses the target of -5 dBm, which row iip3_target_typical holds on the lumped coils only, and the miss stands in signoff/pending (section 10). The drawn coils lower the noise figure by 0.12 to 0.14 dB at every corner, while the lumped coils give the better IIP3 at every corner.
+
+4.1 Linearity by node
+---------------------
+
+The table below gives the IIP3 at each level, the slope, and the IM3 against its tone at -30 dBm a tone at D1 (stage 1), D3 (the cascode) and RFOUT, from the linearity runs of section 4 on the extracted core (``signoff sim signoff/elvon.toml linearity --samples 0`` and the same on signoff/elvon_coils.toml, ``make figures``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Coils
+     - IIP3 at -40 dBm (dBm)
+     - IIP3 at -30 dBm (dBm)
+     - Slope (dB/dB)
+     - IM3 at D1 (dBc)
+     - IM3 at D3 (dBc)
+     - IM3 at RFOUT (dBc)
+   * - tt
+     - lumped
+     - -4.22
+     - -4.33
+     - 3.02
+     - -58.0
+     - -51.9
+     - -51.3
+   * - tt
+     - drawn
+     - -5.33
+     - -5.37
+     - 3.01
+     - -56.6
+     - -50.1
+     - -49.3
+   * - ss_hot_low
+     - lumped
+     - -6.90
+     - -7.11
+     - 3.03
+     - -57.9
+     - -50.4
+     - -45.8
+   * - ss_hot_low
+     - drawn
+     - -7.34
+     - -7.53
+     - 3.03
+     - -56.6
+     - -49.4
+     - -44.9
+   * - ss_cold_low
+     - lumped
+     - -8.23
+     - -8.39
+     - 3.03
+     - -53.4
+     - -45.1
+     - -43.2
+   * - ss_cold_low
+     - drawn
+     - -9.06
+     - -9.16
+     - 3.02
+     - -51.9
+     - -43.7
+     - -41.7
+   * - ff_cold_high
+     - lumped
+     - -3.43
+     - -2.08
+     - 2.73
+     - -60.1
+     - -52.0
+     - -55.8
+   * - ff_cold_high
+     - drawn
+     - -4.85
+     - -4.03
+     - 2.84
+     - -58.4
+     - -50.2
+     - -51.9
+
+At ss_cold_low the IM3 at RFOUT is that of M1's source junction at D1, carried through the cascode, and the follower's own, which arrive in phase. The cascode's own term is near its null at every corner, because M2's bias follows the supply (ELVON design notes, sections 26 and 27).
 
 5 Typical curves
 ================
@@ -183,7 +266,7 @@ The loads of stage 1 (D1) and stage 2 (D3) are each a conductance g and capacita
 The model bench (``signoff sim signoff/elvon.toml model``, and in CI every ``signoff run`` of signoff/elvon.toml) fits every parameter at each corner from block runs alone, never from the whole-LNA runs that it compares the model with.
 
 - The small-signal run drives the four blocks in a chain with their real neighbours as loads, and senses the input current and each node. Each stage's gain from its input node to its output node is fitted from 2 to 7 GHz to gm / (1 + j omega tau) over its load, with l held at the coil's low-frequency value from cells/coils.spice (the gain alone fixes only the ratios of the load). The input admittance gives gin, cin, rls, lin and gds1. The follower's gain, its output admittance (from a test current into RFOUT with the source off) and the load's own admittance give gm3, tau3, go3 and co3.
-- The two-tone run (3.95 and 4.05 GHz, -35 dBm each) gives the tones and IM3 sidebands at every node. Each stage's cubic a + jb is the IM3 that the stage adds, after the IM3 at its input is passed on linearly, referred to its internal node. The IM3 of the first cut is made in the cascode stage and the follower, and each stage's term is fitted from its own products.
+- The two-tone runs (3.95 and 4.05 GHz, -40 and -30 dBm each) give the tones and IM3 sidebands at every node. Each stage's cubic a + jb is the IM3 that the stage adds, after the IM3 at its input is passed on linearly, referred to its internal node, fitted by least squares over both levels and both sidebands, so that the model's cubic carries no fifth-order residue that one level would hide. Each stage's term is fitted from its own products.
 - The one-tone run at 4 GHz and -15 dBm, near the transistors' 1 dB compression point, gives each stage's large-signal gain against its fitted small-signal gain. Each stage's saturation s is the weakest that gives the stage that compression at the tone on its internal node, and its cubic a is refitted with it, so that the model gives both the measured IM3 at the two-tone drive and the measured compression at the large tone. A stage that compresses no more than its cubic alone gets no saturation (s of 100 V).
 - The noise runs give the output noise at D1, D3 and RFOUT. The four white densities are fitted one stage after another from the input, with the 50 ohm source (at 290 K) and the thermal noise of the mixer input counted as known.
 
@@ -199,12 +282,12 @@ The bench then builds the model with OpenVAF in its own run folder, runs it (AC,
 6.4 Across the band
 -------------------
 
-``make model-sweeps`` runs the fitted model of each corner from 3.1 to 5.0 GHz for the IIP3 and the one-tone 1 dB compression point, and checks both against the extracted core with the lumped coils at 4 GHz and tt. Its record is titled Model sweeps across the band. The saturations are fitted at 4 GHz only, so the model's compression elsewhere in the band is an extrapolation, and the record gives the transistors' own at 4 GHz and tt beside it. At 4 GHz and tt the model's input P1dB is -17.4 dBm against the transistors' -17.1 dBm. Its IM3 output is within 0.7 dB of theirs at -45 and -35 dBm per tone, 3.0 dB over at -25 dBm and 1.8 dB under at -20 dBm. Across the band the model's least IIP3 is -4.18, -9.56, -8.41 and -8.44 dBm at tt, ss_hot_low, ss_cold_low and ff_cold_high, at 3.2 GHz for ss_hot_low and at 3.1 GHz for the others, and its least input P1dB is -17.9, -19.9, -17.4 and -17.0 dBm. The stretch row iip3 judges the model at 4 GHz alone.
+``make model-sweeps`` runs the fitted model of each corner from 3.1 to 5.0 GHz for the IIP3 and the one-tone 1 dB compression point, and checks both against the extracted core with the lumped coils at 4 GHz and tt. Its record is titled Model sweeps across the band. The saturations are fitted at 4 GHz only, so the model's compression elsewhere in the band is an extrapolation, and the record gives the transistors' own at 4 GHz and tt beside it. At 4 GHz and tt the model's input P1dB is -16.8 dBm against the transistors' -16.5 dBm. Its IM3 output is within 0.6 dB of theirs at -45 and -35 dBm per tone, 4.6 dB over at -25 dBm and 1.6 dB under at -20 dBm. Across the band the model's least IIP3 is -4.16, -7.49, -7.82 and -4.77 dBm at tt, ss_hot_low, ss_cold_low and ff_cold_high, at 4.8, 3.2, 3.5 and 3.1 GHz, and its least input P1dB is -17.7, -18.6, -18.0 and -18.3 dBm. The sweeps use one level of -35 dBm a tone, and the model's cubic is fitted over -40 and -30 dBm. The stretch row iip3 judges the model at 4 GHz alone.
 
 7 Power-down and start-up
 =========================
 
-With PD low the constant-gm loop starts from its start-up circuit and sets every stage current. With PD high the bias loop and every mirror are off, and VB3 and VG4 are pulled low, so the cascode and the follower draw no current either. The start-up rows of section 4 give the supply current after a 100 us supply ramp and after PD release, the settling time from the release, the power and the current with PD high. At tt the LNA draws 8.43 mA (10.11 mW) and settles within 2 percent 0.72 us after PD is released (0.97 us at ss_cold_low), and with PD high it draws 8.4 nA (15.4 nA at ss_hot_low), from the runs of section 4 on the extracted core. Both configurations give these figures to the digits shown, because the coils carry the same DC resistance in both. The curves of section 5 show the start-up from the ramp, the power-down and the release. Every bench except the start-up bench begins from an operating point with a node set on the bias loop, because the loop also has a zero-current state. The start-up bench shows that the circuit leaves that state by itself, from the supply ramp and from the release of PD.
+With PD low the constant-gm loop starts from its start-up circuit and sets every stage current. With PD high the bias loop and every mirror are off, and VB3 and VG4 are pulled low, so the cascode and the follower draw no current either. The start-up rows of section 4 give the supply current after a 100 us supply ramp and after PD release, the settling time from the release, the power and the current with PD high. At tt the LNA draws 8.60 mA (10.32 mW) and settles within 2 percent 0.71 us after PD is released (0.95 us at ss_cold_low), and with PD high it draws 13.2 nA (21.2 nA at ss_hot_low), from the runs of section 4 on the extracted core. Both configurations give these figures to the digits shown, because the coils carry the same DC resistance in both. The curves of section 5 show the start-up from the ramp, the power-down and the release. Every bench except the start-up bench begins from an operating point with a node set on the bias loop, because the loop also has a zero-current state. The start-up bench shows that the circuit leaves that state by itself, from the supply ramp and from the release of PD.
 
 8 Layout
 ========
@@ -224,14 +307,14 @@ Each block is drawn by a KLayout script in layout/ from the kit's parametric cel
      - 95.7 by 63.2
      - 6048
    * - lna_follower
-     - 42.3 by 70.1
-     - 2962
+     - 42.3 by 86.1
+     - 3639
    * - lna_bias
-     - 102.6 by 110.6
-     - 11352
+     - 112.5 by 110.6
+     - 12438
    * - elvon_core
-     - 203.7 by 226.1
-     - 46057
+     - 213.5 by 242.1
+     - 51693
    * - coil_ls
      - 296.9 by 297.9
      - 88447
@@ -242,7 +325,7 @@ Each block is drawn by a KLayout script in layout/ from the kit's parametric cel
      - 234.7 by 235.7
      - 55309
 
-The three coils take 220086 um2, almost five times the core, and the four cells together 266143 um2 before any space between them. Most of each block is MIM capacitance for decoupling. The pictures below are drawn from the GDS of each cell by ``make layout-figures`` (doc/figures/layout_{cell}.png), and they show the drawn layout, not a simulation.
+The three coils take 220086 um2, over four times the core, and the four cells together 271779 um2 before any space between them. Most of each block is MIM capacitance for decoupling. The pictures below are drawn from the GDS of each cell by ``make layout-figures`` (doc/figures/layout_{cell}.png), and they show the drawn layout, not a simulation.
 
 .. figure:: figures/layout_elvon_core.png
 
@@ -333,16 +416,16 @@ L1 resonates at 7.65 GHz, under twice the band edge, because its own capacitance
 
 The VB1 replica of lna_bias copies the DC drop of the drawn Ls (an rsil resistor of 64 times 5.33 ohm, whose 3100 ppm/K follows the 3800 ppm/K of TopMetal2), so that M1 draws 64 times the replica's current. The runs connect each coil straight to the core's pin, and no wire between a coil and the core is counted in any figure. Resistance added in series with Ls moves M1's current away from the replica's, and row m1_current already stands at 1.068 at ss_cold_low against its limit of 1.08, so the RFIN and VSS wires to coil_ls should be kept short and wide.
 
-``make inductor-sweep`` runs the function, ac, noise, stability and linearity benches on the extracted core with the drawn coils' models at the four corners, with the three coils' inductance at 0.9 and 1.1 times and their shunt capacitance at 0.9 and 1.35 times, which covers the model's stated error. In its record, ELVON coil sweep, every row of signoff/elvon_coils.toml that the coils bear on holds in all 16 cases except one. The IIP3 falls to -10.25 dBm at ss_cold_low with the inductance at 0.9 times, against the -10 dBm of row iip3_transistors (section 10). The sweep was not run again for this datasheet.
+``make inductor-sweep`` runs the function, ac, noise, stability and linearity benches on the extracted core with the drawn coils' models at the four corners, with the three coils' inductance at 0.9 and 1.1 times and their shunt capacitance at 0.9 and 1.35 times, which covers the model's stated error. In its record, ELVON coil sweep, run on the present design, every row of signoff/elvon_coils.toml that the coils bear on holds in all 16 cases. The least IIP3 is -9.93 dBm at ss_cold_low with the inductance at 0.9 times, 0.07 dB over the -10 dBm of row iip3_transistors, the least gain 15.72 dB and the greatest noise figure 4.95 dB, both at ss_hot_low.
 
 The pad and ESD should stay near 150 fF, because they are part of the input match with Ls. The mixer input should look like 150 fF in parallel with 2 kohm, and the follower drives it DC-coupled.
 
 10 Verification state
 =====================
 
-Every row of section 4 is met at every corner where it runs, in the runs named there. Those are ``signoff sim`` runs, which judge the rows but not DRC, LVS, extraction or the planted faults, and no ``signoff run`` was made for this datasheet.
+Every row of section 4 is met at every corner where it runs, in the runs named there, except row iip3_mismatch of signoff/elvon_coils.toml, whose least sample gives -11.13 dBm (4 of 30 samples under -10 dBm). Those are ``signoff sim`` runs, which judge the rows but not DRC, LVS, extraction or the planted faults. The four blocks and the core were each signed off with ``signoff run`` on the present layout (DRC, LVS, extraction and their rows, section 8).
 
-In CI, ``.ci/run`` calls ``make test``, which runs the pytest cases, builds the layouts and the coils' own netlists, runs ``make coil-check`` and then ``signoff run`` on every configuration in signoff/ (elvon.toml, elvon_coils.toml, elvon_core.toml, the four blocks and the three coils), and prints signoff/pending. signoff/elvon.toml holds the rows of section 4 on the lumped coils, the model bench and the planted fault coupling_cap_tenth, which must fail row model_gain. signoff/elvon_coils.toml holds the rows on the drawn coils' models. The block and core configurations hold DRC, LVS and one row each, and lna_cg and lna_bias a planted fault of their own.
+In CI, ``.ci/run`` calls ``make test``, which runs the pytest cases, builds the layouts and the coils' own netlists, runs ``make coil-check`` and then ``signoff run`` on every configuration in signoff/ (elvon.toml, elvon_coils.toml, elvon_core.toml, the four blocks and the three coils), and prints signoff/pending. signoff/elvon.toml holds the rows of section 4 on the lumped coils, the model bench and the planted fault coupling_cap_tenth, which must fail row model_gain. signoff/elvon_coils.toml holds the rows on the drawn coils' models, with the mismatch IIP3 row, so it ends open on that row. The block and core configurations hold DRC, LVS and one row each, and lna_cg and lna_bias a planted fault of their own.
 
 Each coil configuration (signoff/coil_l1.toml and the others) holds DRC and LVS by the kit's deck, which compares the turns that it reads from the drawn metal with the schematic's, and two rows that hold the coil's inductance and self-resonance within 3 percent of cells/coils.spice. signoff cannot run its extraction check or these rows on the coil's own netlist. It counts only plain R and C lines and takes inductor2 for a kit device, so it finds 0 fF where Magic finds 66.96 fF (L1), 28.7 fF (L2) and 87.5 fF (Ls). Both items stand in signoff/pending as limits of the tool, so the coil configurations end open and not passed. ``make coil-check`` stands in for them. It holds the model's capacitance at the drawn sizes (117, 70.7 and 147 fF) to at least half of Magic's and runs each coil's bench on its own netlist against the rows' 0.97 to 1.03. The planted one-turn short of L1 is caught by LVS.
 
@@ -355,33 +438,29 @@ The items below are open and stand in signoff/pending, which CI prints.
      - Case
      - Figure
      - Limit
-   * - retune_noise_target
-     - The retune's noise target, extracted core, runs of section 4
-     - 3.74 dB at tt and 4.83 dB at ss_hot_low (lumped coils), 3.60 and 4.67 dB (drawn coils)
+   * - noise_target
+     - The noise figure target, extracted core, runs of section 4
+     - 3.75 dB at tt and 4.98 dB at ss_hot_low (lumped coils), 3.61 and 4.84 dB (drawn coils)
      - 3.5 dB at tt, 4.5 dB at every corner
-   * - retune_iip3_target
-     - The retune's IIP3 target, extracted core, runs of section 4
-     - -9.09 dBm at ss_hot_low (lumped coils), -9.34 dBm at ss_cold_low and -5.24 dBm at tt (drawn coils)
+   * - iip3_target
+     - The IIP3 target, extracted core, runs of section 4
+     - -8.39 dBm at ss_cold_low (lumped coils), -9.16 dBm at ss_cold_low and -5.37 dBm at tt (drawn coils)
      - -8 dBm at every corner, -5 dBm at tt
-   * - crossing_iip3_rc_bcs
-     - ss, 85 C, 1.08 V, res and cap bcs, schematic with the lumped coils (``make crossings``)
-     - -11.15 dBm
-     - -10 dBm (row iip3_transistors)
+   * - elvon_coils:spec:iip3_mismatch
+     - 30 fixed-seed process-and-mismatch samples at ss_cold_low, extracted core with the drawn coils, short linearity bench
+     - -11.13 dBm (least sample), -8.56 dBm (greatest)
+     - -10 dBm in every sample
    * - crossing_cascode_peak_l110
-     - ss_hot_low and ss_cold_low with the coils at 1.1 times, lna_cascode's own bench on the schematic with the lumped coils (``make crossings``)
-     - 4.60 and 4.59 GHz
+     - lna_cascode's own bench on the schematic with the lumped coils (``make crossings``): ss_hot_low and ss_cold_low with the coils at 1.1 times, ss_cold_low with a Q of 8
+     - 4.61, 4.56 and 4.68 GHz
      - 4.7 to 5.7 GHz (row cascode_peak of lna_cascode)
-   * - inductor_sweep_iip3
-     - ss_cold_low with the drawn coils' inductance at 0.9 times, extracted core (``make inductor-sweep``)
-     - -10.25 dBm
-     - -10 dBm (row iip3_transistors)
    * - coil_*:pex, coil_*:spec:*
      - The coil configurations' extraction check and rows, which signoff cannot run on an own netlist
      - none
      - stand-in ``make coil-check``
 
-The crossing and sweep items are cases outside the corners of the specification, taken from the records ELVON crossings and ELVON coil sweep. Neither ``make crossings`` nor ``make inductor-sweep`` was run again for this datasheet. The three attempts at each retune target are recorded in the ELVON design notes, section 21 (Amplifier on the drawn coils). L2's own shunt capacitance lowers the cascode's peak by some 0.2 GHz against the ideal 4.4 nH for which the window of row cascode_peak was set, and the whole LNA holds every row but the IIP3 one with the coils at 1.1 times.
+The crossing and sweep items are cases outside the corners of the specification, taken from the records ELVON crossings and ELVON coil sweep, both run on the present design. Every other row of ``make crossings`` holds, with the lumped coils and with the drawn coils' models: the least IIP3 of the whole LNA is -9.09 dBm (ss, 85 C, 1.08 V, res and cap bcs) and -9.46 dBm (ss_cold_low), and the greatest ripple 2.05 and 2.06 dB at the res-and-cap-bcs crossing. The three attempts at each target and at the cascode's peak are recorded in the ELVON design notes, sections 27 and 28. L2's own shunt capacitance lowers the cascode's peak by some 0.2 GHz against the ideal 4.4 nH for which the window of row cascode_peak was set.
 
-No row judges the IIP3 away from 4 GHz. On the model, ``make model-sweeps`` puts the least IIP3 across the band at -9.56 dBm (ss_hot_low, 3.2 GHz), and the transistors were not run away from 4 GHz.
+No row judges the IIP3 away from 4 GHz. On the model, ``make model-sweeps`` puts the least IIP3 across the band at -7.82 dBm (ss_cold_low, 3.5 GHz), and the transistors were not run away from 4 GHz.
 
 The following are not checked by any run of the project: the kit's density and antenna rules (signoff runs them only on cells marked for density), electromigration and IR drop, the wires between the coils and the core, any EM run of the drawn coils, and the supply current of the model, which the model does not have. The mismatch row gain_mismatch runs on the extracted core in both configurations, where the specification names the schematic. The one-tone compression of the transistors is run only at 4 GHz and tt with the lumped coils (section 6.4), and the model's compression elsewhere is an extrapolation of saturations fitted at 4 GHz.

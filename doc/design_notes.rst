@@ -940,3 +940,191 @@ In the 30 mismatch samples of the ac bench at ss_hot_low (``make figures``, draw
 The core is extracted for capacitance only. One run of signoff/elvon.toml's ac, linearity and startup benches at tt with parasitics = "rc" on elvon_core (1511 resistors in the netlist, scratch copy of the project) took 266 s for linearity against 126 s and 216 s for startup against 96 s. The clean-clone CI took 1247 s on eight cores and 2599 s on two (``taskset -c 0,1``), so the same factor on the extracted runs would bring the two-core run to some 80 to 90 minutes, past the 80 minutes allowed for it, and resistance extraction was not adopted.
 
 The same run shows what the wires' resistance costs: least gain 18.01 dB against 18.97 dB at tt, IIP3 -4.85 against -3.96 dBm, 9.80 against 10.11 mW, and M1 at 1.023 of its design value against 1.014. These rows keep their margins at tt, and the other corners were not run with resistance.
+
+
+26 Where the slow corners' distortion is made
+=============================================
+
+Two tones at 3.95 and 4.05 GHz, -35 dBm each, were run on the schematic with the drawn coils' models at the four corners and at ss, 85 C, 1.08 V with res and cap bcs, with the tones, IM3 and second-order products read at D1, G2, S3, D3, G4 and RFOUT (probe runs outside the project's benches, the same source, load and window as the linearity bench). The IM3 of each step was then split off as a phasor: the IM3 at a node less the IM3 of the node before it carried over by that step's own tone gain. The figures of the circuit before this work are given below as IM3 against the tone of its node.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - D1
+     - D3
+     - RFOUT
+     - IIP3
+     - Added by the follower
+   * - tt
+     - -64.1 dBc
+     - -58.4 dBc
+     - -59.1 dBc
+     - -5.45 dBm
+     - -63.7 dBc
+   * - ss_hot_low
+     - -64.7 dBc
+     - -56.3 dBc
+     - -50.9 dBc
+     - -9.53 dBm
+     - -58.0 dBc
+   * - ss_cold_low
+     - -58.3 dBc
+     - -50.4 dBc
+     - -49.9 dBc
+     - -10.03 dBm
+     - -57.3 dBc
+   * - ff_cold_high
+     - -64.0 dBc
+     - -53.5 dBc
+     - -54.0 dBc
+     - -7.99 dBm
+     - -67.0 dBc
+   * - ss, 85 C, 1.08 V, res and cap bcs
+     - -67.0 dBc
+     - -51.1 dBc
+     - -47.4 dBc
+     - -11.28 dBm
+     - -57.0 dBc
+
+Three mechanisms were found.
+
+1. The follower mixes M2's second-order products. M2's square law leaves 4 mV at 100 MHz and 6 to 9 mV at 8 GHz on D3, and both reach the follower's gate through its coupling network. The follower's own second-order term mixes them with the tones into the IM3 sidebands. A lossless series trap at 8 GHz on G4 and a gate feed of 2 kohm (high-pass at 133 MHz) together took the follower's added IM3 at ss_hot_low from -58.0 to -66.4 dBc, which proves the mechanism; neither is kept, because the trap is an ideal coil and each costs 1 to 3 dB of gain. The follower adds most at 1.08 V, where RFOUT sits lowest (0.38 V at ss_hot_low) and the sink M5 keeps 120 mV over its saturation voltage. A narrower M4 (64 um, RFOUT 40 mV lower) made it worse (-54.3 dBc), and a wider one at the same current made it better (-63.8 dBc at 192 um), while the sink's width moved it by 1 dB either way.
+2. M2 is biased past its IM3 null at 1.2 V and short of it at 1.08 V. M2's VDS is VDD less M3's VGS, so the density at which its expanding third-order term offsets the cascode's compression moves with the supply, not the temperature: some 18 uA/um at 1.08 V (at 85 and -40 C alike), 27 uA/um at 1.2 V and above 32 uA/um at 1.32 V, found by sweeping the VB2 replica's width at each corner. The constant-gm bias puts M2 at 13.7 uA/um at ss_cold_low, deep in the expanding region, and 21.5 uA/um at ss_hot_low.
+3. M1's own IM3 at -40 C comes from its source junction at IN, which sits near 0 V, not from its overdrive. M1 narrowed to 48 or 56 um at the same current made D1 0.5 to 1 dB worse, M1's current raised by a quarter moved it by 0.5 dB, and M1's source area shrunk in a probe improved D1 by some 5 dB.
+
+The fixes kept are the following.
+
+1. lna_follower: M4 is twice as wide at the same current (192 um, 48 fingers of 4 um), so its VGS falls by some 50 mV, RFOUT rises and the sink keeps its headroom. M4's larger gate takes the place of the 65 fF equaliser capacitor XCT on D3, which is removed, and the coupling capacitor grows from 0.6 to 1.0 pF, so the follower keeps -3.0 dB from D3 (row follower_gain).
+2. lna_bias: the VB2 replica takes one mirror unit (was two) and a branch from the supply through 32 kohm (XRV2, with XMV2 opening it in power-down), so M2's current follows the supply more than the temperature: 25, 20, 15 and 30 uA/um at tt, ss_hot_low, ss_cold_low and ff_cold_high. The branch goes as 1/R where the constant-gm loop goes as 1/R squared, so M2 also moves less at the res-bcs crossing. The branch was 27 kohm at first, which put M2 on its null at every corner, but at ff_cold_high the IM3 then came from fifth-order products and row im3_slope failed (section 27).
+
+The circuit after this work gives the following on the schematic with the drawn coils' models, at the same level and by the same probe runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - D1
+     - D3
+     - RFOUT
+     - IIP3
+     - Added by the follower
+   * - tt
+     - -64.1 dBc
+     - -58.4 dBc
+     - -59.1 dBc
+     - -5.46 dBm
+     - -64.9 dBc
+   * - ss_hot_low
+     - -63.6 dBc
+     - -59.1 dBc
+     - -55.3 dBc
+     - -7.37 dBm
+     - -62.7 dBc
+   * - ss_cold_low
+     - -59.0 dBc
+     - -52.3 dBc
+     - -51.1 dBc
+     - -9.43 dBm
+     - -57.7 dBc
+   * - ff_cold_high
+     - -65.5 dBc
+     - -58.2 dBc
+     - -60.4 dBc
+     - -4.78 dBm
+     - -66.6 dBc
+   * - ss, 85 C, 1.08 V, res and cap bcs
+     - -66.1 dBc
+     - -55.5 dBc
+     - -52.8 dBc
+     - -8.60 dBm
+     - -64.9 dBc
+
+The IIP3 rose by 2.2 dB at ss_hot_low, 0.6 dB at ss_cold_low, 3.2 dB at ff_cold_high and 2.7 dB at the res-and-cap-bcs crossing, and it stays at -5.5 dBm at tt. What is left at ss_cold_low is the follower (-58 dBc) and M1's IM3 at D1, carried through the cascode, which arrive at RFOUT close to in phase.
+
+The headroom bench of ``make crossings`` (schematic) gives M1 at least 312 mV, M2 204 mV, M3 279 mV, M4 357 mV and M5 152 mV of VDS over VDSAT at every corner and crossing, the least of M2 and M5 at ss, 85 C, 1.08 V with res and cap bcs.
+
+
+27 Targets of the linearity work
+================================
+
+The targets were a transistor IIP3 of at least -8 dBm at every corner and -5 dBm at tt, a noise figure of at most 3.5 dB at tt and 4.5 dB at every corner, a ripple of at most 2.5 dB and at most 12 mW at tt, in both configurations, with every binding limit held. The IIP3 is now the lower of the intercepts at -40 and -30 dBm a tone (linearity bench), and row im3_slope holds the slope of the IM3 between them to 2.5 to 3.5 dB per dB.
+
+Each attempt below was run on the schematic with the drawn coils' models at the four corners (``signoff sim signoff/elvon_coils.toml BENCH --schematic``, and the probe runs of section 26 at -35 dBm a tone where so marked). Each missed for the reason given before the next was tried.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Attempt
+     - Figures (tt, ss_hot_low, ss_cold_low, ff_cold_high)
+     - Why it missed
+   * - 1, IIP3: the VB2 replica fed from the supply alone through an rppd of 1 by 55 um, the mirror units removed, with a power-down switch
+     - IIP3 at -35 dBm -4.73, -8.29, -8.85 and -3.69 dBm. IM3 at D3 -70.0, -59.6, -59.1 and -66.8 dBc. Least gain 16.28 dB, ripple at most 2.67 dB, NF 3.63 and 4.88 dB.
+     - The cascode reaches its null, but the follower (-56.5 dBc) and M1 (-60.6 dBc) add up at ss_cold_low. M2's current at ss_hot_low fell from 172 to 153 uA an instance, which cost 0.12 dB of NF there.
+   * - 2, IIP3: attempt 1 with M1's drain and source swapped, the smaller diffusion on IN
+     - IIP3 at -35 dBm -4.40, -7.97, -8.52 and -3.26 dBm, D1 at ss_cold_low -62.0 dBc. Ripple at most 2.47 dB. NF 3.68 and 4.97 dB.
+     - Still 0.5 dB short at ss_cold_low, and M1's drain junction on D1 loads the stage-1 tank, which raises the NF at 5 GHz against its own open target.
+   * - 3, IIP3: kept. One mirror unit and a supply branch for VB2 (32 kohm), M4 twice as wide, XCT removed and the follower's coupling capacitor at 1.0 pF
+     - Extracted core, lower intercept, lumped coils: -4.33, -7.11, -8.39 and -3.43 dBm, slope 3.02, 3.03, 3.03 and 2.73. Drawn coils: -5.37, -7.53, -9.16 and -4.85 dBm, slope 3.01, 3.03, 3.02 and 2.84 (``make figures``).
+     - Met at ss_hot_low and ff_cold_high in both configurations and at tt with the lumped coils. At ss_cold_low the follower's -58 dBc and M1's IM3 at D1, which comes from its source junction, arrive at RFOUT in phase, and neither moves with the bias of stage 2. With the drawn coils tt stays 0.37 dB short, because the bias that holds the slope at ff_cold_high leaves M2 below its null at 1.2 V.
+   * - 1, noise: M1 at 80 um (ten instances), the replica's source resistor at 80 times the drawn Ls's resistance, on the follower change alone
+     - NF 3.60, 4.64, 3.82 and 2.69 dB. IIP3 at -35 dBm -5.72, -8.41, -9.83 and -8.17 dBm. S11 -10.4 dB at ff_cold_high. 1.1 mW more at tt.
+     - k = gm Rs rises from 1.25 to 1.55 and takes 0.27 dB off the NF at 5 GHz, short of 3.5 and 4.5 dB.
+   * - 2, noise: XRB from 700 ohm to 1.23 kohm on the kept design
+     - NF 3.44, 4.59, 3.56 and 2.51 dB. IIP3 -6.58, -10.07, -11.02 and -4.46 dBm. Least gain 16.94 dB, ripple at most 2.35 dB.
+     - Less damping of the stage-1 tank raises the stage-1 gain by some 1.5 dB, which the follower and M1's IM3 turn into 1.7 dB less IIP3, under row iip3_transistors at ss_hot_low and ss_cold_low.
+   * - 3, noise: attempts 1 and 2 together
+     - NF 3.20, 4.35, 3.32 and 2.29 dB. IIP3 -5.90, -9.61, -10.61 and -2.70 dBm. S11 -9.9 dB at ff_cold_high, 11.5 mW at tt.
+     - The noise targets are met, but the IIP3 falls under row iip3_transistors at ss_cold_low and under -5 dBm at tt.
+
+Row im3_slope failed at ff_cold_high with the supply branch at 27 kohm. M2 then sat on its null at 1.32 V (33 uA/um), the IM3 at -40 dBm a tone fell to -79 to -94 dBc, and the IM3 at -30 dBm came from fifth-order products: the slope was 1.96 on the extracted core with the lumped coils, 2.55 with the drawn coils, and 4.59 and 3.57 on the schematic. The branch was then moved, with the figures below (lower intercept, slope at ff_cold_high).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Branch
+     - Figures
+     - Outcome
+   * - The branch as a PMOS of 1 by 0.5 or 1 by 1 um in triode with 18 or 8 kohm of rppd, whose current rises at -40 C
+     - Schematic: slope at ff_cold_high 3.66 and 3.81 (lumped, drawn) and 3.53 and 3.59. IIP3 at ss_cold_low -9.18 and -9.65 dBm.
+     - M2 passes its null at ff_cold_high, and the compressing fifth order adds to the cubic there.
+   * - 34 or 42 kohm of rppd (65 or 80 um)
+     - Schematic: slope 2.52 and 2.68, or 2.89 and 2.91. IIP3 at tt -4.06 and -4.99 dBm, or -6.02 and -6.75 dBm.
+     - 42 kohm fails row iip3_target_typical at tt, and 34 kohm leaves the slope 0.02 over its floor.
+   * - 36 kohm (70 um)
+     - Extracted: slope 2.89 and 2.92, IIP3 at tt -5.30 and -6.24 dBm.
+     - Row iip3_target_typical fails at tt with the lumped coils.
+   * - 32 kohm (62 um), kept
+     - Extracted: slope 2.73 and 2.84, IIP3 at tt -4.33 and -5.37 dBm.
+     - Both the slope and row iip3_target_typical hold.
+
+The kept design holds the stage-1 gain where it was. Against the circuit before this work (extracted core, one level of -35 dBm a tone), the lower intercept rose by 1.7 to 2.0 dB at ss_hot_low and 3.3 to 3.8 dB at ff_cold_high, moved by 0.2 dB or less at ss_cold_low and fell by 0.1 to 0.4 dB at tt. The follower's added IM3 at 1.08 V and M1's junction at -40 C still tie the noise figure to the IIP3 through the stage-1 gain, so the noise target and the IIP3 target at ss_cold_low stay open.
+
+The follower's gate network was also tried, at the four corners with the probe runs and not as attempts at the targets: a gate feed of 1 or 2 kohm instead of 10 kohm (high-pass above 100 MHz), a coupling capacitor of 0.3 pF with a 2 kohm feed, and a gate stopper of 300 or 500 ohm (low-pass against 8 GHz). Each moved the follower's added IM3 by 1 to 2.5 dB and cost 0.6 to 3 dB of gain at 4 GHz. A follower current of 1.25 times moved it by 2 dB for 1 mW. A sink M5 of 1.5 times or twice the width at the same current made the follower 5 dB worse at ss_cold_low, and one of two thirds moved it by 1.5 dB.
+
+
+28 Cascode peak with the coils at 1.1 times
+===========================================
+
+Row cascode_peak of lna_cascode holds the peak of the cascode's own response between 4.7 and 5.7 GHz. With the coils at 1.1 times their inductance, ``make crossings`` gave 4.60 and 4.59 GHz at ss_hot_low and ss_cold_low before this work. The window was set for the ideal 4.4 nH coil, and L2's own capacitance lowers the peak by some 0.2 GHz. The three attempts below were run with block_cascode of crossings/elvon_crossings.toml on the schematic, and each was checked against the whole LNA's gain and noise figure at the slow corners (signoff/elvon_coils.toml, schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Attempt
+     - Figures
+     - Why it missed
+   * - 1, the 65 fF equaliser capacitor XCT removed, with the larger M4 of section 26 in its place
+     - Peak at ss_hot_low, ss_cold_low and tt with the coils at 1.1 times: 4.61, 4.56 and 4.72 GHz, and 4.68 GHz at ss_cold_low with a coil Q of 8 (``make crossings``, doc/crossings.rst). At the nominal coils 4.80, 4.74 and 4.93 GHz.
+     - M4's gate puts as much capacitance on D3 as XCT took off, so the peak stays where it was.
+   * - 2, L2 drawn at d 118 um (4.01 nH) instead of 130 um (4.49 nH)
+     - Peak with the coils at 1.1 times 4.84, 4.78 and 4.97 GHz. Least gain 14.89 dB at ss_cold_low, NF 3.98 dB at tt and 5.26 dB at ss_hot_low, IIP3 at tt -5.22 dBm with the lumped coils.
+     - The peak row is met, but the gain at 4 GHz falls by 1 dB, the least gain comes within 0.9 dB of the 14 dB floor, the NF at ss_hot_low rises by 0.14 dB and row iip3_target_typical fails.
+   * - 3, L2 drawn at d 124 um (4.25 nH)
+     - Peak with the coils at 1.1 times 4.72, 4.66 and 4.84 GHz. Least gain 15.42 dB, NF 5.19 dB at ss_hot_low.
+     - Still 0.04 GHz short at ss_cold_low, and it costs 0.5 dB of least gain and 0.07 dB of NF.
+
+L2 stays at 4.49 nH. The whole LNA with the coils at 1.1 times keeps its small-signal rows (``make inductor-sweep``, doc/inductors.rst), so the miss is one of the block row's window, which stands in signoff/pending with these attempts, together with the case of a coil Q of 8 at ss_cold_low (4.68 GHz).

@@ -283,3 +283,64 @@ The landed design was read as netlists, layouts, decks and run logs, and measure
      - moderate
      - tests/test_coil.py holds the model to the kit vendor's EM-simulated and measured 2-turn octagon: inductance +6.6 and +8.3 percent, peak Q -1.4 and -9.0 percent, self-resonance +12.7 and +1.2 percent. The coil sweep moves the capacitance by 0.9 and 1.35 times for the possible 26 percent shortfall.
      - tests/test_coil.py, and ``make inductor-sweep`` (doc/inductors.rst).
+
+
+7 Review of the design on drawn coils and of the plan for linearity and the whole IP
+====================================================================================
+
+The design on drawn coils was measured outside the project at eleven corners, and the plan for its linearity and for the whole IP was then read against the built design, the tool notes and the sign-off command. The table gives each finding with its failing case, its severity, the fix and the test or run that covers it. G1, G2 and G4 belong to the whole IP and the gain step and stay open until those are built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1 distortion of the slow corners made where no attempt looked
+     - IIP3 -10.3 dBm at ss_cold_low and -11.3 dBm at ss, 85 C, 1.08 V with res and cap bcs (schematic, drawn coils), and the attempts on stage-1 gain, R2, L2 and XRB traded noise figure for IIP3 one for one.
+     - serious
+     - The IM3 was split by node and by stage (design notes, section 26). M4 is twice as wide at the same current, which lowers what the follower mixes of M2's second-order products, and the VB2 replica takes a branch from the supply, so M2 follows its IM3 null with the supply. The IIP3 target of -8 dBm stays missed at ss_cold_low after three recorded attempts (design notes, section 27).
+     - Row iip3_transistors and im3_slope at every corner in both configurations, iip3_mismatch in signoff/elvon_coils.toml, the IIP3 rows of ``make crossings`` and ``make inductor-sweep``.
+   * - E2 no ripple margin at the res-and-cap-bcs crossing
+     - Ripple 2.97 dB with the lumped coils and 3.00 dB with the drawn coils at ss, 85 C, 1.08 V with res and cap bcs, and the crossings ran on the lumped coils only.
+     - moderate
+     - ``make crossings`` runs the whole-LNA benches with the drawn coils' models as well, with a ripple row of 2.5 dB at every crossing. The larger M4 takes the place of the 65 fF equaliser capacitor, which flattens the cascode's rise.
+     - Row ripple_target in both configurations, row ripple_crossing of ``make crossings`` on both coil sets (doc/crossings.rst).
+   * - E3 the coils' coupling left out of the whole IP
+     - Side by side with 20 to 50 um between edges, the drawn coils couple with k of 0.018 to 0.033, and Ls with L2 closes a loop around the whole gain.
+     - serious
+     - Open. The whole IP, its coupling script and the include with the K lines are the next issue's.
+     - Not yet covered.
+   * - E4 a pending row with no attempt
+     - crossing_cascode_peak_l110 stood in signoff/pending with no recorded attempt.
+     - minor
+     - The attempts are recorded in design notes, section 28, with the cascode peak of ``make crossings`` at each.
+     - ``make crossings`` (doc/crossings.rst).
+   * - G1 the coupling cannot ride in an extracted netlist
+     - signoff's own-netlist route refuses K lines and inductors, and a K line reaches an inductor inside a subcircuit only from the deck's top level.
+     - serious
+     - Open. elvon_core stays the listed cell, and the coupling is planned as an include with top-level K lines.
+     - Not yet covered.
+   * - G2 the gain step's IIP3 row cannot hold once the high state is linear
+     - A low-state IIP3 6 dB above the high state's needs -2 dBm at ss_cold_low, beyond M1's own IM3.
+     - serious
+     - Open. The plan holds the low state by its P1dB and an IIP3 of -4 dBm at tt and -7 dBm at every corner.
+     - Not yet covered.
+   * - G3 CI time with the mismatch IIP3 row
+     - 30 samples of a full linearity run in both configurations would add some 63 minutes on two cores.
+     - serious
+     - The mismatch row runs in signoff/elvon_coils.toml only, on benches/linearity_short.sp (8 ps step, 3 to 13 ns window, some 11 s of one core a sample on the extracted core), whose intercepts agree with a 1 ps run to 0.05 dB at tt and ss_cold_low.
+     - The CI times on eight and two cores in the closing record.
+   * - G4 a replica that copies a resistance that no signed-off run holds
+     - Extraction is for capacitance only, so the wires of the Ls path have no resistance in any signed-off run.
+     - serious
+     - Open until the whole IP is drawn.
+     - Not yet covered.
+   * - G5 one two-tone level cannot sign off a cancelled cubic
+     - Near a cancellation the IM3 at one level is a residual and fifth-order terms, so its intercept overstates the IIP3.
+     - serious
+     - The linearity bench runs at -40 and -30 dBm a tone, the IIP3 rows take the lower intercept, row im3_slope holds the slope to 2.5 to 3.5 dB per dB, and the model's cubic is fitted over both levels. The row caught exactly this case at ff_cold_high, where M2 sat on its null (design notes, section 27).
+     - Row im3_slope at every corner in both configurations, tests/test_linearity.py, row model_iip3.

@@ -4,11 +4,13 @@
 
 """Writes the table of the crossing runs.
 
-    python3 -m elvon.crossings CONFIG VALUES_CSV [VALUES_CSV ...] OUT_RST
+    python3 -m elvon.crossings CONFIG VALUES_CSV [VALUES_CSV ...] [--drawn VALUES_CSV ...] OUT_RST
 
 CONFIG is the crossing configuration, whose rows give the limits and whose
 corners give the order of the columns. Each VALUES_CSV is the spec/values.csv
-that a `signoff sim` run of it left. Every row and corner that a run should
+that a `signoff sim` run of it left. The files after --drawn come from the
+whole-LNA benches run again with -D coils=drawn, and fill a second table of
+every row that no block bench gives. Every row and corner that a run should
 have filled and did not is an error, so a lost run cannot pass as a blank.
 """
 
@@ -61,6 +63,19 @@ or their shunt capacitance, scaled together.
 
 INTROS = {"elvon_crossings": INTRO, "elvon_inductors": INDUCTOR_INTRO}
 
+DRAWN_INTRO = """\
+
+3 Drawn coils
+=============
+
+The whole-LNA benches ran again at the same corners with the models of the
+drawn coils (cells/inductor2.spice and cells/coils_drawn.spice), as
+signoff/elvon_coils.toml has them. The block rows are not repeated.
+
+"""
+
+BLOCK_BENCH = "block_"
+
 
 def load_config(path):
     with open(path, "rb") as handle:
@@ -71,6 +86,7 @@ def load_config(path):
     for row in config.get("spec", []):
         rows.append({
             "name": row["name"],
+            "figure": row["figure"],
             "about": row.get("about", ""),
             "unit": row.get("unit", ""),
             "min": row.get("min"),
@@ -195,6 +211,27 @@ def table(corners, rows, values):
     return lines, misses
 
 
+def results(lines, misses):
+    text = "\n".join(lines) + "\n"
+    if misses:
+        text += "\nThe runs missed these rows:\n\n"
+        text += "".join(f"- {name} at {corner}: {value:.4g}\n" for name, corner, value in misses)
+    else:
+        text += "\nEvery row held at every corner where it ran.\n"
+    return text
+
+
+def split_runs(arguments):
+    """Lumped-coil and drawn-coil values files from the arguments between CONFIG and OUT."""
+    if "--drawn" not in arguments:
+        return arguments, []
+    at = arguments.index("--drawn")
+    lumped, drawn = arguments[:at], arguments[at + 1:]
+    if not drawn or "--drawn" in drawn:
+        raise CrossingError("--drawn needs its values files, once")
+    return lumped, drawn
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) < 3:
@@ -202,8 +239,16 @@ def main(argv=None):
         return 2
     config, *runs, out = argv
     try:
+        lumped, drawn = split_runs(runs)
+        if not lumped:
+            raise CrossingError("no values file of the lumped coils")
         corners, rows, details = load_config(config)
-        lines, misses = table(corners, rows, load_values(runs))
+        lines, misses = table(corners, rows, load_values(lumped))
+        if drawn:
+            whole = [row for row in rows if not row["figure"].startswith(BLOCK_BENCH)]
+            if not whole:
+                raise CrossingError(f"{config}: no whole-LNA row for the drawn coils")
+            drawn_lines, drawn_misses = table(corners, whole, load_values(drawn))
         corner_lines = corner_table(details)
     except (CrossingError, KeyError, tomllib.TOMLDecodeError) as error:
         print(f"elvon.crossings: {error}", file=sys.stderr)
@@ -212,14 +257,13 @@ def main(argv=None):
     text = intro.format(config=config) + "\n".join(corner_lines) + "\n"
     text += "\n2 Results\n=========\n\n"
     text += "The table gives every figure with its row's limit. A missed figure is marked.\n\n"
-    text += "\n".join(lines) + "\n"
-    if misses:
-        text += "\nThe runs missed these rows:\n\n"
-        text += "".join(f"- {name} at {corner}: {value:.4g}\n" for name, corner, value in misses)
-    else:
-        text += "\nEvery row held at every corner where it ran.\n"
+    text += results(lines, misses)
+    missed = len(misses)
+    if drawn:
+        text += DRAWN_INTRO + results(drawn_lines, drawn_misses)
+        missed += len(drawn_misses)
     pathlib.Path(out).write_text(text)
-    print(f"wrote {out}, {len(misses)} missed")
+    print(f"wrote {out}, {missed} missed")
     return 0
 
 

@@ -350,31 +350,45 @@ def effective_cubic(amplitudes, cubic, saturation, points=96):
 
 
 def stage_nonlinearity(tone_amplitudes, measured_cubic, large_amplitude, compression, rounds=4):
-    """Cubic and saturation that give both the two-tone IM3 and the large-tone compression.
+    """Cubic and saturation that give the two-tone IM3 and the large-tone compression.
 
-    A saturation adds fifth and higher orders, which move the IM3 at the
-    two-tone drive, so the cubic is refitted at that drive in turn with the
-    saturation until both settle.
+    tone_amplitudes is one pair of tone amplitudes at the stage's internal
+    node, or a list of pairs, one a drive level, and measured_cubic the
+    cubic measured at each. A saturation adds fifth and higher orders,
+    which move the IM3 at the two-tone drives, so the cubic is refitted in
+    turn with the saturation until both settle. Over several levels the
+    cubic is the least-squares one, the mean of the measured cubics for a
+    stage that does not saturate.
     """
-    cubic = measured_cubic
+    measured = np.atleast_1d(np.asarray(measured_cubic, dtype=float))
+    drives = [tuple(pair) for pair in np.reshape(np.asarray(tone_amplitudes, dtype=float), (-1, 2))]
+    if len(drives) != measured.size:
+        raise MeasureError(f"{len(drives)} two-tone drives for {measured.size} measured cubics")
+    centre = float(np.mean(measured))
+    cubic = centre
     saturation = SATURATION_NONE
     for _ in range(rounds):
         saturation = stage_saturation(large_amplitude, compression, cubic)
         if saturation == SATURATION_NONE:
-            return measured_cubic, saturation
+            return centre, saturation
 
-        def miss(value):
-            return effective_cubic(tone_amplitudes, value, saturation) - measured_cubic
+        def cost(value):
+            return float(sum((effective_cubic(drive, value, saturation) - target) ** 2
+                             for drive, target in zip(drives, measured)))
 
-        # the sign change nearest the measured cubic
-        span = 10 * abs(measured_cubic) + 1.0
-        grid = measured_cubic + span * np.linspace(-1.0, 1.0, 401)
-        misses = np.array([miss(value) for value in grid])
-        changes = np.flatnonzero(np.sign(misses[:-1]) != np.sign(misses[1:]))
-        if changes.size == 0:
+        # the lowest minimum nearest the measured cubics
+        span = 10 * np.max(np.abs(measured)) + 1.0
+        grid = centre + span * np.linspace(-1.0, 1.0, 401)
+        costs = np.array([cost(value) for value in grid])
+        inner = np.flatnonzero((costs[1:-1] <= costs[:-2]) & (costs[1:-1] <= costs[2:])) + 1
+        if inner.size == 0:
             raise MeasureError("no cubic gives the two-tone IM3 with this saturation")
-        nearest = changes[np.argmin(np.abs(grid[changes] - measured_cubic))]
-        cubic = float(brentq(miss, grid[nearest], grid[nearest + 1], xtol=1e-9))
+        lowest = costs[inner].min()
+        near = inner[costs[inner] <= lowest + 1e-3 * np.sum(measured ** 2) + 1e-30]
+        best = near[np.argmin(np.abs(grid[near] - centre))]
+        result = minimize_scalar(cost, bounds=(grid[best - 1], grid[best + 1]), method="bounded",
+                                 options={"xatol": 1e-10, "maxiter": 200})
+        cubic = float(result.x)
     return cubic, saturation
 
 

@@ -39,17 +39,27 @@ class TwoTone:
         above = db20(self.im3_high / self.high)
         return float(max(below, above))
 
+    def im3_db(self):
+        """The worse IM3 sideband on its own, in dB of its unit (dBV for a voltage)."""
+        worse = max(self.im3_low, self.im3_high)
+        if not worse > 0:
+            raise MeasureError("no IM3 product found")
+        return float(db20(worse))
+
 
 def two_tone(time, values, low, high, start, stop):
     """Fit every product up to third order and keep the four that count.
 
     Fitting the whole set at once keeps a strong second-order product from
-    leaking into a weak IM3 bin on a nonuniform time grid.
+    leaking into a weak IM3 bin on a nonuniform time grid. The tones'
+    rectified current moves the follower's bias by some millivolts over
+    the window, and that ramp leaks into the IM3 bins by up to 0.8 dB at
+    -40 dBm, so a ramp is fitted with the products.
     """
     if not 0 < low < high:
         raise MeasureError("tone frequencies are out of order")
     frequencies = products(low, high)
-    phasors = wave.tone_phasors(time, values, frequencies, start, stop)
+    phasors = wave.tone_phasors(time, values, frequencies, start, stop, drift=True)
     amplitude = dict(zip(frequencies, np.abs(phasors)))
     return TwoTone(
         amplitude[round(low)],
@@ -72,6 +82,28 @@ def iip3_dbm(input_dbm, im3_dbc):
     if not im3_dbc < 0:
         raise MeasureError(f"IM3 of {im3_dbc:.3g} dBc is not below the tones")
     return float(input_dbm - im3_dbc / 2.0)
+
+
+def lower_intercept(intercepts):
+    """The lower of the intercepts found at two or more drive levels."""
+    values = [float(value) for value in intercepts]
+    if len(values) < 2:
+        raise MeasureError(f"{len(values)} intercept given, two levels are needed")
+    if not all(np.isfinite(values)):
+        raise MeasureError("an intercept is not finite")
+    return min(values)
+
+
+# Levels closer than this give a slope that a small error in either swamps.
+LEAST_STEP_DB = 3.0
+
+
+def im3_slope(input_low_dbm, input_high_dbm, im3_low_db, im3_high_db):
+    """IM3 output power against input power between two levels, in dB per dB."""
+    step = input_high_dbm - input_low_dbm
+    if not step >= LEAST_STEP_DB:
+        raise MeasureError(f"the two levels are {step:.3g} dB apart, not {LEAST_STEP_DB:g} dB or more")
+    return float((im3_high_db - im3_low_db) / step)
 
 
 def record_iip3(time, source, output, low, high, start, stop):

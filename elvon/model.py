@@ -33,9 +33,11 @@ NOISE_POINTS = (3.1e9, 5.0e9)
 
 TONE_LOW     = 3.95e9
 TONE_HIGH    = 4.05e9
-TONE_WINDOW  = (10e-9, 30e-9)
+TONE_WINDOW  = (5e-9, 25e-9)
 TONES        = (TONE_LOW, TONE_HIGH, 2 * TONE_LOW - TONE_HIGH, 2 * TONE_HIGH - TONE_LOW)
+TONE_LEVELS  = ("low", "high")
 LARGE_TONE   = 4.0e9
+LARGE_WINDOW = (10e-9, 30e-9)
 
 # ngspice runs of one corner, longest first
 BLOCK_DECKS  = ("blocks_small.sp", "blocks_tone.sp", "blocks_large.sp")
@@ -260,12 +262,15 @@ def fit_model(folder, inductance, temperature_c):
     errors = {"input": match["error"], "stage1": first["error"], "stage2": second["error"],
               "follower": third["error"]}
 
-    # cubic of each stage from the chain's two-tone run
-    tone = folder.load("blocks_tone.raw", ["time", "v(rfin)", "v(d1)", "v(d3)", "v(rfout)"])
-    phasors = {
-        node: wave.tone_phasors(tone["time"], np.real(tone[f"v({node})"]), TONES, *TONE_WINDOW)
-        for node in NODES
-    }
+    # cubic of each stage from the chain's two-tone runs at -40 and -30 dBm
+    phasors = {}
+    for level in TONE_LEVELS:
+        tone = folder.load(f"blocks_tone_{level}.raw", ["time", "v(rfin)", "v(d1)", "v(d3)", "v(rfout)"])
+        phasors[level] = {
+            node: wave.tone_phasors(tone["time"], np.real(tone[f"v({node})"]), TONES, *TONE_WINDOW,
+                                    drift=True)
+            for node in NODES
+        }
     load_at = _interpolator(frequency, load)
     responses = {
         "1": (lambda f: fit.stage_response(f, first), "rfin", "d1", first["tau"]),
@@ -274,22 +279,24 @@ def fit_model(folder, inductance, temperature_c):
               / (third["go"] + 2j * np.pi * f * third["co"] + load_at(f)),
               "d3", "rfout", third["tau"]),
     }
+    cubics = {}
     for stage, (response, node_in, node_out, tau) in responses.items():
-        cubic = fit.stage_cubic(phasors[node_in], phasors[node_out], TONES, response, tau)
-        p[f"a{stage}"] = cubic.real
-        p[f"b{stage}"] = cubic.imag
+        cubics[stage] = [fit.stage_cubic(phasors[level][node_in], phasors[level][node_out], TONES,
+                                         response, tau) for level in TONE_LEVELS]
+        p[f"b{stage}"] = float(np.mean([cubic.imag for cubic in cubics[stage]]))
     p["ffit"] = 0.5 * (TONES[2] + TONES[3])
 
     # saturation of each stage from the large tone, against its linear gain
     large = folder.load("blocks_large.raw", ["time", "v(rfin)", "v(d1)", "v(d3)", "v(rfout)"])
     tone = {node: complex(wave.tone_phasors(large["time"], np.real(large[f"v({node})"]),
-                                            [LARGE_TONE], *TONE_WINDOW)[0]) for node in NODES}
+                                            [LARGE_TONE], *LARGE_WINDOW)[0]) for node in NODES}
     for stage, (response, node_in, node_out, tau) in responses.items():
         compression = abs(tone[node_out] / tone[node_in]) / abs(complex(response(LARGE_TONE)))
         amplitude = abs(tone[node_in]) / abs(1 + 2j * np.pi * LARGE_TONE * tau)
-        drive = [abs(phasors[node_in][k]) / abs(1 + 2j * np.pi * TONES[k] * tau) for k in (0, 1)]
+        drives = [[abs(phasors[level][node_in][k]) / abs(1 + 2j * np.pi * TONES[k] * tau) for k in (0, 1)]
+                  for level in TONE_LEVELS]
         p[f"a{stage}"], p[f"s{stage}"] = fit.stage_nonlinearity(
-            drive, p[f"a{stage}"], amplitude, compression)
+            drives, [cubic.real for cubic in cubics[stage]], amplitude, compression)
 
     # white noise, stage by stage from the input
     spectra = {}
@@ -449,9 +456,14 @@ def noise_figure_at(folder, name, frequency):
 
 
 def iip3_from(folder, name):
-    data = folder.load(name, ["time", "v(vs)", "v(rfout)"])
-    return linearity.record_iip3(data["time"], np.real(data["v(vs)"]), np.real(data["v(rfout)"]),
-                                 TONE_LOW, TONE_HIGH, *TONE_WINDOW)[0]
+    """The lower of the intercepts of the two-tone runs name_low.raw and name_high.raw."""
+    intercepts = []
+    for level in TONE_LEVELS:
+        data = folder.load(f"{name}_{level}.raw", ["time", "v(vs)", "v(rfout)"])
+        intercepts.append(linearity.record_iip3(data["time"], np.real(data["v(vs)"]),
+                                                np.real(data["v(rfout)"]), TONE_LOW, TONE_HIGH,
+                                                *TONE_WINDOW)[0])
+    return linearity.lower_intercept(intercepts)
 
 
 def report_figures(report, folder):
@@ -481,8 +493,8 @@ def report_figures(report, folder):
         label = f"{point / 1e9:.1f}".replace(".", "g")
         report.figure(f"model_nf_{label}_db", lambda point=point: noise_figure_at(folder, "model_noise.raw", point))
         report.figure(f"lna_nf_{label}_db", lambda point=point: noise_figure_at(folder, "lna_noise.raw", point))
-    model_iip3 = report.figure("iip3_dbm", lambda: iip3_from(folder, "model_tone.raw"))
-    lna_iip3 = report.figure("lna_iip3_dbm", lambda: iip3_from(folder, "lna_tone.raw"))
+    model_iip3 = report.figure("iip3_dbm", lambda: iip3_from(folder, "model_tone"))
+    lna_iip3 = report.figure("lna_iip3_dbm", lambda: iip3_from(folder, "lna_tone"))
     if model_iip3 is not None and lna_iip3 is not None:
         report.figure("iip3_difference_db", lambda: model_iip3 - lna_iip3)
         report.figure("iip3_error_db", lambda: iip3_error_db(model_iip3, lna_iip3))

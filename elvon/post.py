@@ -9,6 +9,7 @@ that holds the raw files. Every figure that cannot be computed, and every
 failed check, is reported on stderr and makes the exit status non-zero.
 """
 
+import functools
 import math
 import os
 import pathlib
@@ -74,8 +75,13 @@ TONE_WINDOW     = (TONE_STOP - 10e-9, TONE_STOP)
 
 TWO_TONE_LOW     = 3.95e9
 TWO_TONE_HIGH    = 4.05e9
-TWO_TONE_WINDOW  = (10e-9, 30e-9)
+TWO_TONE_WINDOW  = (5e-9, 25e-9)
+SHORT_WINDOW     = (3e-9, 13e-9)
 TWO_TONE_NODES   = {"d1": ".d1", "d3": ".d3", "rfout": "v(rfout)"}
+
+# drive levels of the two runs, dBm a tone
+TWO_TONE_LEVELS  = {"low": ("lin_low.raw", -40.0), "high": ("lin_high.raw", -30.0)}
+LEVEL_TOLERANCE  = 0.05
 
 
 class CheckFailed(Exception):
@@ -400,37 +406,55 @@ def bench_function(report, folder):
     _operating_point(report, folder)
 
 
-def bench_linearity(report, folder):
+def bench_linearity(report, folder, window=TWO_TONE_WINDOW, nodes=TWO_TONE_NODES):
     fits = {}
 
-    def node(vector):
-        if vector not in fits:
-            data = folder.load("lin.raw", ["time"])
-            vector = vector if vector.startswith("v(") else inner_node(data, vector)
-            fits[vector] = linearity.two_tone(
+    def node(level, vector):
+        name = TWO_TONE_LEVELS[level][0]
+        data = folder.load(name, ["time"])
+        vector = vector if vector.startswith("v(") else inner_node(data, vector)
+        if (level, vector) not in fits:
+            fits[level, vector] = linearity.two_tone(
                 data["time"], np.real(data[vector]),
-                TWO_TONE_LOW, TWO_TONE_HIGH, *TWO_TONE_WINDOW,
+                TWO_TONE_LOW, TWO_TONE_HIGH, *window,
             )
-        return fits[vector]
+        return fits[level, vector]
 
-    def input_dbm():
-        source = node("v(vs)")
-        return linearity.available_power_dbm(min(source.low, source.high))
+    # Each level is read back from the source, so a run whose drive did not
+    # change between the two transients fails here.
+    def input_dbm(level):
+        source = node(level, "v(vs)")
+        power = linearity.available_power_dbm(min(source.low, source.high))
+        expected = TWO_TONE_LEVELS[level][1]
+        if abs(power - expected) > LEVEL_TOLERANCE:
+            raise rf.MeasureError(f"source gives {power:.3f} dBm a tone, not {expected:g} dBm")
+        return power
+
+    def intercept(level):
+        return linearity.iip3_dbm(input_dbm(level), node(level, "v(rfout)").im3_dbc())
 
     def tone_gain():
-        source, output = node("v(vs)"), node("v(rfout)")
+        source, output = node("low", "v(vs)"), node("low", "v(rfout)")
         if not (source.low > 0 and source.high > 0):
             raise rf.MeasureError("a source tone is missing")
         return float(rf.db20(2.0 * min(output.low / source.low, output.high / source.high)))
 
-    report.figure("pin_dbm", input_dbm)
+    def slope():
+        return linearity.im3_slope(
+            input_dbm("low"), input_dbm("high"),
+            node("low", "v(rfout)").im3_db(), node("high", "v(rfout)").im3_db(),
+        )
+
+    for level in TWO_TONE_LEVELS:
+        report.figure(f"pin_{level}_dbm", lambda level=level: input_dbm(level))
+        for name, vector in nodes.items():
+            report.figure(f"im3_{name}_{level}_dbc",
+                          lambda level=level, vector=vector: node(level, vector).im3_dbc())
+        report.figure(f"iip3_{level}_dbm", lambda level=level: intercept(level))
+
     report.figure("tone_gain_db", tone_gain)
-    for name, vector in TWO_TONE_NODES.items():
-        report.figure(f"im3_{name}_dbc", lambda vector=vector: node(vector).im3_dbc())
-    report.figure(
-        "iip3_dbm",
-        lambda: linearity.iip3_dbm(input_dbm(), node("v(rfout)").im3_dbc()),
-    )
+    report.figure("iip3_dbm", lambda: linearity.lower_intercept(map(intercept, TWO_TONE_LEVELS)))
+    report.figure("im3_slope", slope)
     _operating_point(report, folder)
 
 
@@ -441,6 +465,8 @@ BENCHES = {
     "startup":   bench_startup,
     "function":  bench_function,
     "linearity": bench_linearity,
+    "linearity_short": functools.partial(bench_linearity, window=SHORT_WINDOW,
+                                         nodes={"rfout": "v(rfout)"}),
 }
 
 

@@ -15,6 +15,7 @@ PNG at tt.
 import math
 import os
 import pathlib
+import re
 import shutil
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -184,8 +185,11 @@ def two_tone_curve(folder):
 
 
 def transistor_deck(template, name, first_dbm, second_dbm, first_hz):
-    """lna_tone.sp with other tone powers; second_dbm None leaves one tone."""
-    default = f"sin(0 {amplitude(TONE_DBM) * 1e3:.3f}m"
+    """lna_tone.sp with other tone powers; second_dbm None leaves one tone.
+
+    The model bench's deck runs two levels in turn, so its control block is
+    replaced by one run at these powers.
+    """
     lines = []
     for line in template.splitlines():
         if line.startswith("VS1"):
@@ -195,9 +199,14 @@ def transistor_deck(template, name, first_dbm, second_dbm, first_hz):
             line = f"VS2   mid  0    dc 0 sin(0 {second:.6g} 4.05e9)"
         lines.append(line)
     text = "\n".join(lines) + "\n"
-    if default not in template or text.count("sin(0 ") != 2:
+    if sum(line.startswith(("VS1", "VS2")) for line in template.splitlines()) != 2:
         raise MeasureError("lna_tone.sp does not hold the two tone sources VS1 and VS2")
-    return text.replace("lna_tone.raw", f"{name}.raw").replace("lna_tone_op.raw", f"{name}_op.raw")
+    control = re.compile(r"^\.control\n.*?^\.endc\n", re.MULTILINE | re.DOTALL)
+    if len(control.findall(text)) != 1:
+        raise MeasureError("lna_tone.sp does not hold one control block")
+    steps = (f".control\nop\nwrite {name}_op.raw vdd#branch\nsave v(vs) v(rfout)\n"
+             f"tran 2p 30n\nwrite {name}.raw v(vs) v(rfout)\n.endc\n")
+    return control.sub(lambda match: steps, text)
 
 
 def _output_dbm(path):

@@ -76,13 +76,14 @@ def settle_time(time, values, start, final, tolerance):
     return float(crossing - start)
 
 
-def tone_phasors(time, values, frequencies, start, stop):
+def tone_phasors(time, values, frequencies, start, stop, drift=False):
     """Complex amplitudes of several tones over [start, stop].
 
     Least-squares fit of a cosine and sine at each frequency and an offset,
     each sample weighted by its share of the time axis so that a nonuniform
     grid does not bias the fit. Returns one a per frequency, such that
-    values ~ sum Re(a exp(j w t)) + c.
+    values ~ sum Re(a exp(j w t)) + c. With drift, a straight ramp is fitted
+    beside the offset, for a node whose bias still moves in the window.
     """
     frequencies = np.asarray(frequencies, dtype=float)
     if frequencies.ndim != 1 or frequencies.size < 1:
@@ -104,7 +105,10 @@ def tone_phasors(time, values, frequencies, start, stop):
     root = np.sqrt(weights)
 
     phase = 2.0 * np.pi * np.outer(window_time, frequencies)
-    basis = np.column_stack((np.cos(phase), np.sin(phase), np.ones_like(window_time)))
+    columns = [np.cos(phase), np.sin(phase), np.ones_like(window_time)]
+    if drift:
+        columns.append((window_time - 0.5 * (start + stop)) / (stop - start))
+    basis = np.column_stack(columns)
     solution, _, rank, _ = np.linalg.lstsq(
         basis * root[:, None], window_values * root, rcond=None
     )

@@ -21,7 +21,7 @@ import kit
 CAS_X       = -3.06     # XCC centred over R1
 CAS_Y       = 44.5
 FOL_X       = 26.0
-FOL_Y       = 90.9
+FOL_Y       = 106.9    # the follower's IN tab stays over the D3 landing
 BIAS_X      = 61.0
 BIAS_Y      = 39.4
 
@@ -110,8 +110,8 @@ kit.rect(top, "TopMetal1", d1_x - 2.5, 2.98, d1_x + 2.5, xcc_bottom + 1.0)
 # D3: top plate of XCT to the follower's IN tab
 # ---------------------------------------------------------------------------
 
-tab_x, tab_y = at(fol, 18.97, 33.5)
-xct_x, xct_top = at(cas, 18.47, 13.0)
+tab_x, tab_y = at(fol, 18.97, 49.5)
+xct_x, xct_top = at(cas, 18.47, 9.5)
 kit.rect(top, "TopMetal1", tab_x, xct_top - 1.64, xct_x + 2.1, tab_y + 1.1)
 
 # ---------------------------------------------------------------------------
@@ -201,7 +201,7 @@ stack(rail_x, rail_y, "Metal1", "TopMetal1")
 kit.rect(top, "TopMetal1", TRUNK_X, rail_y - 1.58, rail_x + 0.95, rail_y + 1.42)
 
 # VDD bar of the follower, one bar wide to keep its space from the VSS bar
-vdd_x, vdd_y = at(fol, -4.5, 4.125)
+vdd_x, vdd_y = at(fol, -4.5, 6.125)
 kit.within(FOLLOWER_MA, BAR, "follower VDD tie", kit.MA_PER_UM_TM1)
 kit.rect(top, "TopMetal1", vdd_x - 0.5, vdd_y - BAR / 2, TRUNK_X + SUPPLY_W, vdd_y + BAR / 2)
 
@@ -209,7 +209,7 @@ kit.rect(top, "TopMetal1", vdd_x - 0.5, vdd_y - BAR / 2, TRUNK_X + SUPPLY_W, vdd
 # follower's VDD bus on Metal3, which keeps clear of the follower's gate
 # plate (G4B).
 pad_x, pad_y = at(cas, 2.0, 6.8)
-bus_x, bus_y = at(fol, 28.81, 4.125)
+bus_x, bus_y = at(fol, 28.81, 6.125)
 via("Via2", pad_x, pad_y)
 kit.rect(top, "Metal3", bus_x - 0.75, pad_y - 0.35, pad_x + 0.5, pad_y + 0.35)
 kit.rect(top, "Metal3", bus_x - 0.75, pad_y - 0.35, bus_x + 0.25, bus_y + 0.375)
@@ -223,10 +223,14 @@ via("Via2", bus_x, bus_y)
 # Each ends on a TopMetal1 capacitor plate except VG4, which lands on the
 # far end of the follower's XRB.
 vb1 = [at(bias, 43.5, -32.4), (104.5, -13.0), (51.0, -13.0)]
-vb2 = [at(bias, 1.5, 65.6), (-14.0, 105.0), (-14.0, 70.5)]
+# VB2 rises above the follower's VB4 landing before it turns left.
+vb2_start = at(bias, 1.5, 65.6)
+vb2 = [vb2_start, (vb2_start[0], 120.0), (-14.0, 120.0), (-14.0, 70.5)]
 vb3 = [at(bias, 43.5, 30.6), (53.0, 70.0)]
-vb4 = [at(bias, 1.5, -9.4), (40.0, 30.0), (40.0, 99.5), (22.9, 99.5)]
-vg4 = [at(bias, 77.5, -19.4), (35.0, 20.0), (35.0, 61.12), at(fol, 3.75, 29.78)]
+vb4_end = at(fol, 3.1, -8.6)
+vb4 = [at(bias, 1.5, -9.4), (40.0, 30.0), (40.0, vb4_end[1]), vb4_end]
+vg4_end = at(fol, 3.75, 31.78)
+vg4 = [at(bias, 77.5, -19.4), (35.0, 20.0), (35.0, vg4_end[1]), vg4_end]
 
 for points in (vb1, vb2, vb3, vb4, vg4):
     line(points)

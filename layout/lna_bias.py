@@ -2,6 +2,7 @@
 # lna_bias.py   layout of the constant-gm bias and replicas
 # ---------------------------------------------------------------------------
 
+import math
 import pathlib
 import sys
 
@@ -19,7 +20,7 @@ DEVICE_GAP  = 0.7
 NMOS_Y      = 1.75      # bottom of the NMOS diffusions
 PMOS_Y      = 23.4      # top of the PMOS diffusions
 
-TRACK_Y     = 5.0       # lowest channel track
+TRACK_Y     = 4.4       # lowest channel track
 TRACK_PITCH = 0.6
 
 TIE_X       = 1.5       # VSS from the NMOS rail to its track
@@ -35,27 +36,27 @@ CAP_GAP     = 2.0
 
 # channel tracks, bottom to top
 TRACKS = ["VSS", "SB", "S1", "Y2", "VB1", "VB2", "VB3", "VB4",
-          "SU", "NG", "PG", "R1", "R2", "R4", "PDB", "PD"]
+          "SU", "NG", "PG", "R1", "R2", "RV", "R4", "PDB", "PD"]
 
 # rows, left to right: name, w, l, drain, gate, source
-# The mirror row is interdigitated about XMP1 and XMP2: XMP3, XMP4 and XMP6
-# each have their centroid in the middle of the row.
+# The mirror row is centred on XMP4, between XMP1 and XMP2, and XMP3 and
+# XMP6 are interdigitated so that their centroids fall on it too.
 DUMMY_P = ("dummy", 8.0, 0.5, "VDD", "VDD", "VDD")
 PMOS_ROW = [
     ("XMS2",  0.5, 10.0, "SU",  "PD",  "VDD"),
     ("XMI1",  1.0, 0.13, "PDB", "PD",  "VDD"),
     ("XMD1",  1.0, 0.13, "PG",  "PDB", "VDD"),
+    ("XMV2",  2.0, 0.13, "RV",  "PD",  "VDD"),
     DUMMY_P,
     ("XMP6a", 8.0, 0.5,  "R4",  "PG",  "VDD"),
     ("XMP3a", 8.0, 0.5,  "R1",  "PG",  "VDD"),
-    ("XMP4a", 8.0, 0.5,  "R2",  "PG",  "VDD"),
     ("XMP6b", 8.0, 0.5,  "R4",  "PG",  "VDD"),
     ("XMP3b", 8.0, 0.5,  "R1",  "PG",  "VDD"),
     ("XMP1",  8.0, 0.5,  "PG",  "PG",  "VDD"),
+    ("XMP4",  8.0, 0.5,  "R2",  "PG",  "VDD"),
     ("XMP2",  8.0, 0.5,  "NG",  "PG",  "VDD"),
     ("XMP3c", 8.0, 0.5,  "R1",  "PG",  "VDD"),
     ("XMP6c", 8.0, 0.5,  "R4",  "PG",  "VDD"),
-    ("XMP4b", 8.0, 0.5,  "R2",  "PG",  "VDD"),
     ("XMP3d", 8.0, 0.5,  "R1",  "PG",  "VDD"),
     ("XMP6d", 8.0, 0.5,  "R4",  "PG",  "VDD"),
     DUMMY_P,
@@ -89,13 +90,15 @@ NMOS_ROW = [
 # resistors, laid along x: name, w, l, left net, right net, y of the centre
 # Each filter resistor sits at the height of its line on TopMetal1. A line to
 # a farther capacitor must lie farther from that row of capacitors, or two
-# lines cross.
+# lines cross. XRV2 has no line, so its row holds no stack and may run on
+# past the others.
 RESISTORS = [
     ("XRF5", 0.5, 19.0, "PDB", "VG4", 1.5),
     ("XRF1", 0.5, 11.0, "R1",  "VB1", 4.9),
     ("XRF4", 0.5, 48.0, "R4",  "VB4", 8.3),
     ("XRB",  1.0, 23.9, "SB",  "VSS", 12.0),
     ("XRS1", 1.0, 48.4, "S1",  "VSS", 15.5),
+    ("XRV2", 0.5, 62.0, "RV",  "R2",  18.3),
     ("XRF2", 0.5, 38.0, "R2",  "VB2", 21.0),
     ("XRF3", 0.5, 38.0, "PDB", "VB3", 24.5),
 ]
@@ -113,6 +116,7 @@ HIGH_CAPS = [
     ("XCF2", 40.0, "VB2"),
     ("XCF3", 40.0, "VB3"),
 ]
+LINES = {net for _, _, net in LOW_CAPS + HIGH_CAPS}
 
 # ---------------------------------------------------------------------------
 # Currents (mA, see kit)
@@ -123,15 +127,19 @@ HIGH_CAPS = [
 RAIL_MA     = kit.BIAS_MA           # each rail and its tie to the level above
 TRACK_MA    = kit.TIE_MA            # VSS track, the busiest, and its one tie
 STUB_MA     = kit.BRANCH_MA         # a stub, its vias and a strip's rail drop
+FEED_MA     = kit.FEED_MA           # XMV2 through XRV2 into R2
 
 TRACK_W     = kit.width(TRACK_MA, 0.3)
 STUB_W      = kit.width(STUB_MA, 0.22)
+STUB_LENGTH = math.ceil(0.144 / STUB_W * 100) / 100    # least Metal2 and Metal4 area
 if TRACK_W > TRACK_PITCH - 0.21:
     raise RuntimeError(f"tracks of {TRACK_W} um do not fit their pitch")
 kit.within(RAIL_MA, NMOS_Y - 0.21, "rails")
 kit.within(STUB_MA, 0.16, "rail drop")
 kit.enough(1, STUB_MA, what="stub via")
 kit.enough(1, TRACK_MA, what="VSS tie")
+kit.within(FEED_MA, min(STUB_W, TRACK_W), "RV and R2 feed")
+kit.enough(1, FEED_MA, what="RV and R2 feed via")
 
 layout, top = kit.new_layout("lna_bias")
 track_y = {net: TRACK_Y + TRACK_PITCH * i for i, net in enumerate(TRACKS)}
@@ -257,7 +265,7 @@ stubs.append(("VSS", TIE_X, 0.77, "Metal2"))
 # ---------------------------------------------------------------------------
 
 res_x = core_end + RES_GAP
-stack_x = res_x + RES_STAGGER * len(RESISTORS) + max(r[2] for r in RESISTORS) + 2.5
+stack_x = res_x + RES_STAGGER * len(RESISTORS) + max(r[2] for r in RESISTORS if r[4] in LINES) + 2.5
 line_ends = {}
 
 for index, (name, w, l, left, right, y) in enumerate(RESISTORS):
@@ -274,7 +282,7 @@ for index, (name, w, l, left, right, y) in enumerate(RESISTORS):
     if right in track_y:
         via("Via1", right_x, y)
         stubs.append((right, right_x, y, "Metal2"))
-    if right != "VSS":
+    if right in LINES:
         kit.rect(top, "Metal1", right_x - 0.15, y - 0.2, stack_x, y + 0.2)
         stack(stack_x, y, "TopMetal1")
         line_ends[right] = y
@@ -283,10 +291,12 @@ for index, (name, w, l, left, right, y) in enumerate(RESISTORS):
 # Channel: stubs and tracks
 # ---------------------------------------------------------------------------
 
+# A stub to the next track is carried past it to its metal's least area.
 for net, x, y, layer in stubs:
     yt = track_y[net]
-    end = yt + 0.145 if yt > y else yt - 0.145
-    start = y - 0.145 if yt > y else y + 0.145
+    sign = 1 if yt > y else -1
+    start = y - sign * 0.145
+    end = yt + sign * max(0.145, STUB_LENGTH - abs(yt - y) - 0.145)
     kit.rect(top, layer, x - STUB_W / 2, start, x + STUB_W / 2, end)
     via("Via2" if layer == "Metal2" else "Via3", x, yt)
 

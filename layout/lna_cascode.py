@@ -50,7 +50,7 @@ RB_Y        = -5.4
 R2_X        = DEVICE_W / 2 - 5.0
 R2_Y        = 6.3
 
-CT          = 6.5
+CT          = 3.0       # height of the D3 landing over CT_Y
 CT_X        = R2_X + 12.0
 CT_Y        = 6.6
 
@@ -213,7 +213,7 @@ stack(STACK_RIGHT, G3_Y, "Metal1", "TopMetal1")
 kit.rect(top, "TopMetal1", STACK_RIGHT - 0.82, G3_Y - 0.82, RIGHT_X + 0.8, G3_Y + 0.82)
 
 # ---------------------------------------------------------------------------
-# Drain: R2 above the ring, XCT beside it
+# Drain: R2 above the ring, the D3 landing beside it
 # ---------------------------------------------------------------------------
 
 kit.place(top, "rppd", {"w": "10u", "l": "2.8u", "b": "0"}, R2_X, R2_Y)
@@ -222,14 +222,10 @@ kit.rect(top, "Metal2", R2_X, OUT_Y - 0.35, R2_X + 10.0, r2_low + 0.15)
 for i in range(kit.enough(24, STAGE_MA, what="R2 lower vias")):
     via1(R2_X + 0.4 + 0.41 * i, r2_low)
 
-kit.place(top, "cmim", {"w": f"{CT:g}u", "l": f"{CT:g}u"}, CT_X, CT_Y)
+# The level above lands D3 on this strip, where XCT stood before M4 grew.
 out_x = CT_X + 1.17
 stack(out_x, OUT_Y, "Metal2", "TopMetal1")
-kit.rect(top, "TopMetal1", out_x - 0.82, OUT_Y - 0.82, out_x + 0.82, CT_Y + 0.6)
-
-ground_x = CT_X + 4.6
-stack(ground_x, RING_TOP - RING / 2, "Metal1", "Metal5")
-kit.rect(top, "Metal5", ground_x - 0.35, RING_TOP - RING / 2, ground_x + 0.35, CT_Y)
+kit.rect(top, "TopMetal1", out_x - 0.82, OUT_Y - 0.82, out_x + 0.82, CT_Y + CT)
 
 # ---------------------------------------------------------------------------
 # Ports

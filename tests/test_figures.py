@@ -18,8 +18,10 @@ FIGURES = {
     "stability": ["k_min", "delta_max", "op_idd_ma"],
     "startup": ["ramp_idd_ma", "pd_idd_ua", "release_idd_ma",
                 "release_settle_us", "power_mw"],
-    "linearity": ["pin_dbm", "tone_gain_db", "im3_d1_dbc", "im3_d3_dbc",
-                  "im3_rfout_dbc", "iip3_dbm", "op_idd_ma"],
+    "linearity": ["pin_low_dbm", "im3_d1_low_dbc", "im3_d3_low_dbc", "im3_rfout_low_dbc",
+                  "iip3_low_dbm", "pin_high_dbm", "im3_d1_high_dbc", "im3_d3_high_dbc",
+                  "im3_rfout_high_dbc", "iip3_high_dbm", "tone_gain_db", "iip3_dbm",
+                  "im3_slope", "op_idd_ma"],
 }
 
 DECKS = {

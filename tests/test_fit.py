@@ -32,7 +32,7 @@ LOAD_C = 80e-15
 AC_FREQUENCY    = np.linspace(1e9, 10e9, 181)
 NOISE_FREQUENCY = np.linspace(2.1e9, 5.9e9, 77)
 TONE_TIME       = np.arange(0, 30e-9 + 1e-15, 2e-12)
-TONE_AMPLITUDE  = 11.247e-3
+TONE_AMPLITUDES = {"low": 6.3246e-3, "high": 20e-3}
 
 
 def load_admittance(frequency):
@@ -131,21 +131,22 @@ def write_block_runs(folder, p):
         write_raw(folder / name, "frequency", NOISE_FREQUENCY,
                   {"onoise_spectrum": np.sqrt(total).astype(complex)}, "Noise Spectral Density Curves")
 
-    # two tones through the three stages
+    # two tones through the three stages, at each level
     f1, f2, _, _ = model.TONES
-    at_rfin = [complex(model.transfers(np.array([f]), p, load_admittance(np.array([f])), "rfin")["rfin"][0]
-                       / (model.SOURCE_OHM + 1 / (2j * np.pi * f * model.BLOCK_F)))
-               * TONE_AMPLITUDE for f in (f1, f2)]
-    phasors = {"rfin": at_rfin + [0j, 0j]}
-    phasors["d1"] = im3_phasors(p, phasors["rfin"], 1, lambda f: stage_gain(np.array([f]), p, 1)[0])
-    phasors["d3"] = im3_phasors(p, phasors["d1"], 2, lambda f: stage_gain(np.array([f]), p, 2)[0])
-    phasors["rfout"] = im3_phasors(p, phasors["d3"], 3, lambda f: follower_gain(np.array([f]), p)[0])
     time = TONE_TIME
-    traces = {}
-    for node, values in phasors.items():
-        traces[f"v({node})"] = sum(
-            np.real(a * np.exp(2j * np.pi * f * time)) for a, f in zip(values, model.TONES))
-    write_raw(folder / "blocks_tone.raw", "time", time, traces, "Transient Analysis")
+    for level, tone_amplitude in TONE_AMPLITUDES.items():
+        at_rfin = [complex(model.transfers(np.array([f]), p, load_admittance(np.array([f])), "rfin")["rfin"][0]
+                           / (model.SOURCE_OHM + 1 / (2j * np.pi * f * model.BLOCK_F)))
+                   * tone_amplitude for f in (f1, f2)]
+        phasors = {"rfin": at_rfin + [0j, 0j]}
+        phasors["d1"] = im3_phasors(p, phasors["rfin"], 1, lambda f: stage_gain(np.array([f]), p, 1)[0])
+        phasors["d3"] = im3_phasors(p, phasors["d1"], 2, lambda f: stage_gain(np.array([f]), p, 2)[0])
+        phasors["rfout"] = im3_phasors(p, phasors["d3"], 3, lambda f: follower_gain(np.array([f]), p)[0])
+        traces = {}
+        for node, values in phasors.items():
+            traces[f"v({node})"] = sum(
+                np.real(a * np.exp(2j * np.pi * f * time)) for a, f in zip(values, model.TONES))
+        write_raw(folder / f"blocks_tone_{level}.raw", "time", time, traces, "Transient Analysis")
 
     # one large tone, each stage compressed by its describing gain
     large = {"rfin": 0.06 + 0.01j}
@@ -295,6 +296,27 @@ def test_cubic_and_saturation_recovered_together(cubic, saturation):
     assert found == pytest.approx((cubic, saturation), rel=1e-4)
 
 
+@pytest.mark.parametrize("cubic, saturation", [(-2.0, 0.3), (0.7, 0.2)])
+def test_cubic_fitted_over_two_levels(cubic, saturation):
+    # drives 10 dB apart, as -40 and -30 dBm give; the saturation's higher
+    # orders make the IM3 of each level show a different cubic
+    drives, large = [(0.03, 0.03), (0.03 * math.sqrt(10), 0.03 * math.sqrt(10))], 0.6
+    measured = [fit.effective_cubic(drive, cubic, saturation) for drive in drives]
+    assert abs(measured[1] - measured[0]) > 0.01
+    ratio = fit.describing_gain(large, cubic, saturation)
+    found = fit.stage_nonlinearity(drives, measured, large, ratio)
+    assert found == pytest.approx((cubic, saturation), rel=1e-4)
+
+
+def test_cubic_of_two_levels_without_saturation_is_their_mean():
+    drives = [(0.01, 0.01), (0.0316, 0.0316)]
+    ratio = fit.describing_gain(0.4, -0.5, fit.SATURATION_NONE) + 0.01
+    assert fit.stage_nonlinearity(drives, [-0.4, -0.6], 0.4, ratio) == pytest.approx(
+        (-0.5, fit.SATURATION_NONE))
+    with pytest.raises(rf.MeasureError, match="2 two-tone drives for 3"):
+        fit.stage_nonlinearity(drives, [-0.4, -0.6, -0.5], 0.4, ratio)
+
+
 def test_effective_cubic_of_a_pure_cubic():
     assert fit.effective_cubic((1e-3, 2e-3), -2.0, fit.SATURATION_NONE) == pytest.approx(-2.0, rel=1e-4)
 
@@ -341,8 +363,8 @@ def test_model_recovered_from_block_runs(block_runs):
     assert np.max(np.abs(truth_db - found_db)) < 0.05
 
 
-@pytest.mark.parametrize("name", ["blocks_ac.raw", "blocks_out.raw", "blocks_tone.raw",
-                                  "blocks_noise_d3.raw", "blocks_large.raw"])
+@pytest.mark.parametrize("name", ["blocks_ac.raw", "blocks_out.raw", "blocks_tone_low.raw",
+                                  "blocks_tone_high.raw", "blocks_noise_d3.raw", "blocks_large.raw"])
 def test_missing_block_run_fails(block_runs, tmp_path, name):
     for path in block_runs.iterdir():
         if path.name != name:
@@ -351,7 +373,7 @@ def test_missing_block_run_fails(block_runs, tmp_path, name):
         model.fit_model(RunFolder(tmp_path), INDUCTANCE, TEMPERATURE)
 
 
-@pytest.mark.parametrize("name", ["blocks_ac.raw", "blocks_tone.raw"])
+@pytest.mark.parametrize("name", ["blocks_ac.raw", "blocks_tone_low.raw", "blocks_tone_high.raw"])
 def test_garbled_block_run_fails(block_runs, tmp_path, name):
     for path in block_runs.iterdir():
         (tmp_path / path.name).write_bytes(path.read_bytes())

@@ -7,7 +7,7 @@ import math
 import numpy as np
 import pytest
 
-from conftest import nonuniform_time, run_deck_once, run_post
+from conftest import CASES, nonuniform_time, run_deck_once, run_ngspice, run_post
 from elvon import linearity, rf
 
 LOW      = 3.95e9
@@ -19,7 +19,12 @@ GAIN_D1  = 8.0
 A1       = 1.0
 A3       = -0.5
 GAIN_OUT = 0.7
-TONE     = 11.247e-3
+LEVELS   = {"low": -40.0, "high": -30.0}
+
+
+def tone_amplitude(dbm):
+    """Open-circuit peak of a 50 ohm source that gives dbm a tone."""
+    return math.sqrt(8 * rf.Z0 * 1e-3 * 10 ** (dbm / 10))
 
 
 def intercept_dbm(a1, a3, gain):
@@ -27,6 +32,17 @@ def intercept_dbm(a1, a3, gain):
     at_cubic = math.sqrt(4.0 / 3.0 * abs(a1 / a3))
     at_input = at_cubic / gain
     return 10 * math.log10(at_input**2 / (2 * rf.Z0) / 1e-3)
+
+
+def fifth_order(a1, a3, a5, amplitude):
+    """Tone and IM3 of a1 x + a3 x^3 + a5 x^5 for two tones of this amplitude.
+
+    Expanding (cos a + cos b)^5 gives 25/4 at each tone and 25/8 at 2a - b,
+    beside the cubic's 9/4 and 3/4.
+    """
+    tone = a1 * amplitude + 9 / 4 * a3 * amplitude**3 + 25 / 4 * a5 * amplitude**5
+    im3 = 3 / 4 * a3 * amplitude**3 + 25 / 8 * a5 * amplitude**5
+    return tone, im3
 
 
 def synthetic(time, low, high, im3_low, im3_high, offset=0.0):
@@ -41,34 +57,94 @@ def record_time():
     return nonuniform_time(WINDOW[1], 20000, seed=3)
 
 
+def chain_run(folder, a5=0.0):
+    """Run two_tone.cir, with a fifth-order term a5 d1^5 added to the cubic stage."""
+    deck = (CASES / "two_tone.cir").read_text()
+    cubic = "v = v(d1) - 0.5 * v(d1) * v(d1) * v(d1)"
+    assert cubic in deck
+    deck = deck.replace(cubic, f"{cubic} + ({a5:g}) * pwr(v(d1), 5)")
+    path = folder / "two_tone.cir"
+    path.write_text(deck)
+    run_ngspice(path, folder)
+    return folder
+
+
 @pytest.fixture(scope="module")
 def cubic_run(tmp_path_factory):
     return run_deck_once(tmp_path_factory, "two_tone.cir")
+
+
+def chain_expectation(a5):
+    """Intercept at each level and IM3 slope of the chain, by hand."""
+    intercepts, im3_db = {}, {}
+    for level, dbm in LEVELS.items():
+        amplitude = GAIN_D1 * tone_amplitude(dbm) / 2
+        tone, im3 = fifth_order(A1, A3, a5, amplitude)
+        im3_dbc = 20 * math.log10(abs(im3 / tone))
+        intercepts[level] = dbm - im3_dbc / 2
+        im3_db[level] = 20 * math.log10(abs(GAIN_OUT * im3))
+    slope = (im3_db["high"] - im3_db["low"]) / (LEVELS["high"] - LEVELS["low"])
+    return intercepts, slope
 
 
 # ---------------------------------------------------------------------------
 # Known cubic
 # ---------------------------------------------------------------------------
 
-def test_cubic_chain_intercept(cubic_run):
+def test_cubic_chain_at_two_levels(cubic_run):
     result = run_post("linearity", cubic_run)
     assert result.returncode == 0, result.stderr
     figures = result.figures
     expected = intercept_dbm(A1, A3, GAIN_D1)
     assert expected == pytest.approx(-3.80, abs=0.01)
+    for level, dbm in LEVELS.items():
+        assert figures[f"pin_{level}_dbm"] == pytest.approx(dbm, abs=0.01)
+        assert figures[f"iip3_{level}_dbm"] == pytest.approx(expected, abs=0.1)
     assert figures["iip3_dbm"] == pytest.approx(expected, abs=0.1)
-    assert figures["pin_dbm"] == pytest.approx(-35.0, abs=0.01)
+    assert figures["im3_slope"] == pytest.approx(3.0, abs=0.01)
 
 
 def test_cubic_chain_im3_by_node(cubic_run):
     figures = run_post("linearity", cubic_run).figures
-    amplitude = GAIN_D1 * TONE / 2
-    expected_dbc = 20 * math.log10(0.75 * abs(A3) * amplitude**2 / A1)
-    assert figures["im3_d3_dbc"] == pytest.approx(expected_dbc, abs=0.1)
-    assert figures["im3_rfout_dbc"] == pytest.approx(expected_dbc, abs=0.1)
-    assert figures["im3_d1_dbc"] < expected_dbc - 60
+    for level, dbm in LEVELS.items():
+        amplitude = GAIN_D1 * tone_amplitude(dbm) / 2
+        expected_dbc = 20 * math.log10(0.75 * abs(A3) * amplitude**2 / A1)
+        assert figures[f"im3_d3_{level}_dbc"] == pytest.approx(expected_dbc, abs=0.1)
+        assert figures[f"im3_rfout_{level}_dbc"] == pytest.approx(expected_dbc, abs=0.1)
+        assert figures[f"im3_d1_{level}_dbc"] < expected_dbc - 60
+    assert figures["im3_rfout_high_dbc"] - figures["im3_rfout_low_dbc"] == pytest.approx(20.0, abs=0.1)
     assert figures["tone_gain_db"] == pytest.approx(
         20 * math.log10(GAIN_D1 * A1 * GAIN_OUT), abs=0.05)
+
+
+def test_hand_figures_of_the_fifth_order_chain():
+    # d1 carries 25.30 and 80.00 mV a tone; with a5 = -8 the IM3 at d3 is
+    # 6.3306e-6 and 2.7392e-4 V against tones of 25.28 and 79.26 mV
+    intercepts, slope = chain_expectation(-8.0)
+    assert intercepts["low"] == pytest.approx(-3.987, abs=0.01)
+    assert intercepts["high"] == pytest.approx(-5.386, abs=0.01)
+    assert slope == pytest.approx(3.2724, abs=0.001)
+
+
+@pytest.mark.parametrize("a5", [-8.0, 8.0])
+def test_fifth_order_chain(tmp_path, a5):
+    intercepts, slope = chain_expectation(a5)
+    result = run_post("linearity", chain_run(tmp_path, a5))
+    assert result.returncode == 0, result.stderr
+    figures = result.figures
+    for level in LEVELS:
+        assert figures[f"iip3_{level}_dbm"] == pytest.approx(intercepts[level], abs=0.05)
+    assert figures["iip3_dbm"] == pytest.approx(min(intercepts.values()), abs=0.05)
+    assert figures["im3_slope"] == pytest.approx(slope, abs=0.01)
+
+    # a fifth order of the cubic's sign steepens the slope and lowers the
+    # intercept at the high level; the other sign does the reverse
+    if a5 < 0:
+        assert figures["im3_slope"] > 3.2
+        assert figures["iip3_dbm"] == figures["iip3_high_dbm"] < figures["iip3_low_dbm"] - 0.3
+    else:
+        assert figures["im3_slope"] < 2.8
+        assert figures["iip3_dbm"] == figures["iip3_low_dbm"] < figures["iip3_high_dbm"] - 0.3
 
 
 def test_intercept_from_synthetic_cubic():
@@ -85,6 +161,59 @@ def test_intercept_from_synthetic_cubic():
 
     # a cubic twice as strong moves the intercept by 3 dB
     assert intercept_dbm(A1, -0.5, 1.0) - intercept_dbm(A1, -1.0, 1.0) == pytest.approx(3.01, abs=0.01)
+
+
+def synthetic_levels(a5):
+    """Pin, IIP3 and absolute IM3 of a memoryless stage at 10 dB apart."""
+    time = record_time()
+    figures = []
+    for amplitude in (0.05, 0.05 * math.sqrt(10)):
+        node = amplitude * (np.cos(2 * np.pi * LOW * time) + np.cos(2 * np.pi * HIGH * time))
+        output = A1 * node + A3 * node**3 + a5 * node**5
+        tones = linearity.two_tone(time, output, LOW, HIGH, *WINDOW)
+        drive = linearity.two_tone(time, 2 * node, LOW, HIGH, *WINDOW)
+        power = linearity.available_power_dbm(drive.low)
+        figures.append((power, linearity.iip3_dbm(power, tones.im3_dbc()), tones.im3_db()))
+    return figures
+
+
+def test_synthetic_cubic_slope_is_three():
+    (low_dbm, low_iip3, low_im3), (high_dbm, high_iip3, high_im3) = synthetic_levels(0.0)
+    assert high_dbm - low_dbm == pytest.approx(10.0, abs=0.001)
+    assert linearity.im3_slope(low_dbm, high_dbm, low_im3, high_im3) == pytest.approx(3.0, abs=0.005)
+    assert low_iip3 == pytest.approx(intercept_dbm(A1, A3, 1.0), abs=0.05)
+
+    # the tones compress by 0.19 dB at the high level, so its intercept is lower
+    assert high_iip3 == pytest.approx(14.136, abs=0.02)
+    assert linearity.lower_intercept([low_iip3, high_iip3]) == high_iip3
+
+
+def test_synthetic_fifth_order_by_hand():
+    # x = 0.05 and 0.1581 V a tone with a5 = -5: IM3 5.1758e-5 and 3.0264e-3 V,
+    # tones 0.049850 and 0.150579 V, from pin -16.02 and -6.02 dBm
+    figures = synthetic_levels(-5.0)
+    (low_dbm, low_iip3, low_im3), (high_dbm, high_iip3, high_im3) = figures
+    assert linearity.im3_slope(low_dbm, high_dbm, low_im3, high_im3) == pytest.approx(3.534, abs=0.005)
+    assert low_iip3 == pytest.approx(13.816, abs=0.02)
+    assert high_iip3 == pytest.approx(10.948, abs=0.02)
+    assert linearity.lower_intercept([low_iip3, high_iip3]) == pytest.approx(10.948, abs=0.02)
+
+
+@pytest.mark.parametrize("intercepts", [(-5.18, -7.44), (-7.44, -5.18)])
+def test_lower_intercept_in_either_order(intercepts):
+    assert linearity.lower_intercept(intercepts) == -7.44
+    assert linearity.lower_intercept(iter(intercepts)) == -7.44
+
+
+def test_lone_or_broken_intercept_fails():
+    with pytest.raises(rf.MeasureError, match="two levels"):
+        linearity.lower_intercept([-5.0])
+    with pytest.raises(rf.MeasureError):
+        linearity.lower_intercept([-5.0, float("nan")])
+    with pytest.raises(rf.MeasureError, match="apart"):
+        linearity.im3_slope(-30.0, -30.0, -80.0, -50.0)
+    with pytest.raises(rf.MeasureError, match="apart"):
+        linearity.im3_slope(-30.0, -40.0, -50.0, -80.0)
 
 
 # ---------------------------------------------------------------------------
@@ -105,6 +234,15 @@ def test_sideband_against_its_own_tone(low, high):
     assert tones.im3_dbc() == pytest.approx(20 * math.log10(1e-4 / 0.05))
 
 
+def test_bias_ramp_stays_out_of_im3():
+    # the follower's bias rises by some 6 mV over the window at -30 dBm
+    time = record_time()
+    values = synthetic(time, 0.1, 0.1, 1e-5, 1e-5, offset=0.4)
+    values += 6e-3 * time / WINDOW[1]
+    tones = linearity.two_tone(time, values, LOW, HIGH, *WINDOW)
+    assert tones.im3_dbc() == pytest.approx(-80.0, abs=0.05)
+
+
 def test_second_order_products_stay_out_of_im3():
     time = record_time()
     values = synthetic(time, 0.1, 0.1, 1e-5, 1e-5)
@@ -118,22 +256,52 @@ def test_second_order_products_stay_out_of_im3():
 # Missing and garbled records
 # ---------------------------------------------------------------------------
 
-def test_missing_record_fails(cubic_run, tmp_path):
-    (tmp_path / "op.raw").write_bytes((cubic_run / "op.raw").read_bytes())
+def copy_run(source, target, names=("op.raw", "lin_low.raw", "lin_high.raw")):
+    for name in names:
+        (target / name).write_bytes((source / name).read_bytes())
+    return target
+
+
+@pytest.mark.parametrize("missing", ["lin_low.raw", "lin_high.raw"])
+def test_missing_level_fails(cubic_run, tmp_path, missing):
+    names = [name for name in ("op.raw", "lin_low.raw", "lin_high.raw") if name != missing]
+    result = run_post("linearity", copy_run(cubic_run, tmp_path, names))
+    assert result.returncode != 0
+    assert "iip3_dbm" not in result.figures
+    assert "im3_slope" not in result.figures
+    assert missing in result.stderr
+
+
+def test_level_that_did_not_change_fails(cubic_run, tmp_path):
+    copy_run(cubic_run, tmp_path)
+    (tmp_path / "lin_high.raw").write_bytes((cubic_run / "lin_low.raw").read_bytes())
     result = run_post("linearity", tmp_path)
     assert result.returncode != 0
     assert "iip3_dbm" not in result.figures
-    assert "lin.raw" in result.stderr
+    assert "im3_slope" not in result.figures
+    assert "not -30 dBm" in result.stderr
 
 
-def test_truncated_record_fails(cubic_run, tmp_path):
-    for name in ("op.raw", "lin.raw"):
-        (tmp_path / name).write_bytes((cubic_run / name).read_bytes())
-    data = (tmp_path / "lin.raw").read_bytes()
-    (tmp_path / "lin.raw").write_bytes(data[: len(data) * 2 // 3])
+@pytest.mark.parametrize("name", ["lin_low.raw", "lin_high.raw"])
+def test_truncated_record_fails(cubic_run, tmp_path, name):
+    copy_run(cubic_run, tmp_path)
+    data = (tmp_path / name).read_bytes()
+    (tmp_path / name).write_bytes(data[: len(data) * 2 // 3])
     result = run_post("linearity", tmp_path)
     assert result.returncode != 0
     assert "iip3_dbm" not in result.figures
+    assert "im3_slope" not in result.figures
+
+
+def test_garbled_record_fails(cubic_run, tmp_path):
+    copy_run(cubic_run, tmp_path)
+    data = (tmp_path / "lin_high.raw").read_bytes()
+    assert data.count(b"No. Points:") == 1
+    (tmp_path / "lin_high.raw").write_bytes(data.replace(b"No. Points:", b"No. Pts ?:"))
+    result = run_post("linearity", tmp_path)
+    assert result.returncode != 0
+    assert "iip3_dbm" not in result.figures
+    assert "im3_slope" not in result.figures
 
 
 def test_silent_output_fails():

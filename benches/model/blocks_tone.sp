@@ -1,6 +1,6 @@
 ELVON model: two-tone run of the four blocks in a chain
 * ---------------------------------------------------------------------------
-* blocks_tone.sp   each stage's intermodulation for the model fit
+* blocks_tone.sp   each stage's intermodulation at two levels for the fit
 * ---------------------------------------------------------------------------
 
 .include header.spice
@@ -11,9 +11,9 @@ ELVON model: two-tone run of the four blocks in a chain
 VDD   vdd 0 {vdd}
 VPD   pd  0 0
 
-* two tones, -35 dBm available from 50 ohm each
-VS1   vs   mid  dc 0 sin(0 11.247m 3.95e9)
-VS2   mid  0    dc 0 sin(0 11.247m 4.05e9)
+* two tones, -40 dBm available from 50 ohm each, then -30 dBm
+VS1   vs   mid  dc 0 sin(0 6.3246m 3.95e9)
+VS2   mid  0    dc 0 sin(0 6.3246m 4.05e9)
 RS    vs   port 50
 CBLK  port rfin 10n
 CPAD  rfin 0    150f
@@ -37,8 +37,12 @@ XRL   rfout 0 0 rppd w=0.5u l=3.6u b=0
 op
 write blocks_tone_op.raw vdd#branch
 save v(vs) v(rfin) v(d1) v(d3) v(rfout)
-tran 2p 30n
-write blocks_tone.raw v(vs) v(rfin) v(d1) v(d3) v(rfout)
+tran 4p 25n
+write blocks_tone_low.raw v(vs) v(rfin) v(d1) v(d3) v(rfout)
+alter @vs1[sin] = [ 0 20m 3.95e9 ]
+alter @vs2[sin] = [ 0 20m 4.05e9 ]
+tran 4p 25n
+write blocks_tone_high.raw v(vs) v(rfin) v(d1) v(d3) v(rfout)
 .endc
 
 .end

@@ -47,12 +47,13 @@ TEXT    = 25
 # Each block script names the share of these that its wires carry.
 MARGIN      = 1.2
 M1_MA       = 5.89 * MARGIN     # lna_cg, M1
-CASCODE_MA  = 1.49 * MARGIN     # lna_cascode, M2 and M3
-M4_MA       = 5.11 * MARGIN     # lna_follower, VDD into M4
-M5_MA       = 4.76 * MARGIN     # lna_follower, M5 into VSS
+CASCODE_MA  = 1.51 * MARGIN     # lna_cascode, M2 and M3
+M4_MA       = 5.28 * MARGIN     # lna_follower, VDD into M4
+M5_MA       = 4.88 * MARGIN     # lna_follower, M5 into VSS
 LOAD_MA     = 0.35 * MARGIN     # lna_follower, OUT into the mixer input
-BIAS_MA     = 0.29 * MARGIN     # lna_bias, every branch
+BIAS_MA     = 0.30 * MARGIN     # lna_bias, every branch
 BRANCH_MA   = 0.098 * MARGIN    # lna_bias, largest branch (XMP6 into XMR4)
+FEED_MA     = 0.029 * MARGIN    # lna_bias, XMV2 and XRV2 into R2
 TIE_MA      = 0.12 * MARGIN     # lna_bias, XRB and XRS1 into the VSS track
 
 # ---------------------------------------------------------------------------

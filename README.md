@@ -23,32 +23,26 @@ The figures below are at the tt corner (1.2 V, 27 C). The two extracted-core col
 
 | Figure | Lumped coils | Drawn coils | Model | Limit | Row (bench) |
 |---|---|---|---|---|---|
-| Tone gain at 4 GHz, transient | 20.53 dB | 20.39 dB | | at least 11 dB | function_typical, function (function) |
-| Least gain, 3.1 to 5.0 GHz | 18.97 dB | 18.89 dB | 18.78 dB | at least 11 dB | gain (ac); model_gain, own (model) |
-| Peak gain in band | 20.72 dB | 20.58 dB | 20.50 dB | model within 1 dB of the extracted core with the lumped coils | model_agreement (model) |
-| Gain ripple | 1.75 dB | 1.69 dB | | at most 3 dB | ripple (ac) |
-| Greatest S11 | -13.71 dB | -13.87 dB | | at most -8 dB | s11 (ac) |
-| Noise figure, band maximum | 3.74 dB | 3.60 dB | | at most 5.5 dB, at most 4 dB at tt (stretch with the lumped coils) | noise_figure, noise_figure_typical (noise) |
-| Noise figure at 3.1 and 5.0 GHz | 3.49, 3.74 dB | 3.39, 3.60 dB | 3.51, 3.89 dB | | (model) |
-| Least Rollett K, 0.1 to 20 GHz | 705 | 692 | | above 1 | rollett_k (stability) |
-| Greatest \|delta\| | 0.374 | 0.374 | | below 1 | delta (stability) |
-| Supply current after a 100 us ramp | 8.43 mA | 8.43 mA | | at least 2 mA | startup_ramp (startup) |
-| Settling after PD release | 0.72 us | 0.72 us | | at most 2 us | startup_settle (startup) |
-| Power, settled | 10.11 mW | 10.11 mW | | at most 15 mW, at most 12 mW (own) | power, power_target (startup) |
-| Supply current with PD high | 0.008 uA | 0.008 uA | | at most 10 uA (own) | pd_current (startup) |
+| Tone gain at 4 GHz, transient | 20.37 dB | 20.25 dB | | at least 11 dB | function_typical, function (function) |
+| Least gain, 3.1 to 5.0 GHz | 19.08 dB | 19.03 dB | 18.92 dB | at least 11 dB | gain (ac); model_gain, own (model) |
+| Peak gain in band | 20.55 dB | 20.38 dB | 20.33 dB | model within 1 dB of the extracted core with the lumped coils | model_agreement (model) |
+| Gain ripple | 1.46 dB | 1.35 dB | | at most 3 dB, at most 2.5 dB (own) | ripple, ripple_target (ac) |
+| Greatest S11 | -13.66 dB | -13.82 dB | | at most -8 dB | s11 (ac) |
+| Noise figure, band maximum | 3.75 dB | 3.61 dB | | at most 5.5 dB, at most 4 dB at tt (stretch with the lumped coils) | noise_figure, noise_figure_typical (noise) |
+| Noise figure at 3.1 and 5.0 GHz | 3.46, 3.75 dB | | 3.50, 3.88 dB | | (model) |
+| Least Rollett K, 0.1 to 20 GHz | 554 | 547 | | above 1 | rollett_k (stability) |
+| Greatest \|delta\| | 0.398 | 0.399 | | below 1 | delta (stability) |
+| Supply current after a 100 us ramp | 8.60 mA | 8.60 mA | | at least 2 mA | startup_ramp (startup) |
+| Settling after PD release | 0.71 us | 0.71 us | | at most 2 us | startup_settle (startup) |
+| Power, settled | 10.32 mW | 10.32 mW | | at most 15 mW, at most 12 mW (own) | power, power_target (startup) |
+| Supply current with PD high | 0.013 uA | 0.013 uA | | at most 10 uA (own) | pd_current (startup) |
 | M1 current over 64 times the VB1 replica's | 1.014 | 1.014 | | 0.92 to 1.08 (own) | m1_current (ac) |
-| IIP3, two tones at 3.95 and 4.05 GHz | -3.96 dBm | -5.24 dBm | -3.74 dBm | at least -8 dBm and -5 dBm (own, lumped coils); model at least -10 dBm (stretch) | iip3_transistors_typical, iip3_target_typical (linearity); iip3, model_iip3 (model) |
-| Input P1dB at 4 GHz, one tone | -17.1 dBm | | -17.4 dBm | none | (make model-sweeps) |
+| IIP3, lower of -40 and -30 dBm a tone | -4.33 dBm | -5.37 dBm | -4.67 dBm | at least -10 dBm, -5 dBm at tt (own, lumped coils); model at least -10 dBm (stretch) | iip3_transistors, iip3_target_typical (linearity); iip3, model_iip3 (model) |
+| IM3 slope from -40 to -30 dBm a tone | 3.02 dB/dB | 3.01 dB/dB | | 2.5 to 3.5 dB/dB (own) | im3_slope (linearity) |
 
-The stagger is seen in the stage responses of the same ac runs at tt.
+The two tones are at 3.95 and 4.05 GHz. The IIP3 rows take the lower of the intercepts at the two levels, and the slope row holds the IM3 to a cubic between them, so a cancelled third-order term cannot pass on its residue (ELVON design notes, section 27).
 
-| Stage | Coils | 3.1 GHz | 4.0 GHz | 5.0 GHz | Peak |
-|---|---|---|---|---|---|
-| lna_cg, RFIN to D1 | lumped | 19.2 dB | 18.1 dB | 16.0 dB | 3.00 GHz |
-| | drawn | 19.4 dB | 18.3 dB | 16.3 dB | 3.10 GHz |
-| lna_cascode, D1 to D3 | lumped | 2.7 dB | 5.9 dB | 8.2 dB | 5.05 GHz |
-| | drawn | 2.3 dB | 5.3 dB | 8.0 dB | 5.20 GHz |
-| lna_follower, D3 to RFOUT | both | -2.8 dB | -2.9 dB | -3.0 dB | |
+The stagger is seen in the stage responses of the same ac runs at tt. Stage 1 peaks at 3.0 GHz with the lumped coils and 3.1 GHz with the drawn coils, and the cascode's response from D1 to D3 peaks at 5.3 and 5.5 GHz.
 
 ![Gain and S11 at the four corners, extracted core with the drawn coils](doc/figures/gain_corners.png)
 
@@ -56,65 +50,67 @@ The stagger is seen in the stage responses of the same ac runs at tt.
 
 ## 2 Corners
 
-Every row runs at the four corners of the specification (tt; ss, 1.08 V, 85 C; ss, 1.08 V, -40 C; ff, 1.32 V, -40 C), and the mismatch row at ss, 1.08 V, 85 C with 30 fixed-seed samples. The table gives the worst figure of each row in each configuration from the runs of section 1 and, for the model's rows, from `make model-sweeps`, which runs the model bench at every corner. The worst corner is the same in both configurations unless the table gives two.
+Every row runs at the four corners of the specification (tt; ss, 1.08 V, 85 C; ss, 1.08 V, -40 C; ff, 1.32 V, -40 C), and the mismatch rows with 30 fixed-seed samples. The table gives the worst figure of each row in each configuration from the runs of section 1 and, for the model's rows, from `make model-sweeps`, which runs the model bench at every corner. The worst corner is the same in both configurations unless the table gives two.
 
 | Row | Lumped coils | Drawn coils | Model | Worst corner | Limit |
 |---|---|---|---|---|---|
-| function | 17.85 dB | 17.74 dB | | ss_cold_low | at least 11 dB |
-| gain | 16.54 dB | 16.70 dB | 16.26 dB | ss_cold_low | at least 11 dB |
-| gain_floor (own) | 16.54 dB | 16.70 dB | | ss_cold_low | at least 14 dB |
-| ripple | 2.40 dB | 2.35 dB | | ff_cold_high | at most 3 dB |
-| s11 | -12.51 dB | -12.71 dB | | ff_cold_high | at most -8 dB |
-| noise_figure | 4.83 dB | 4.67 dB | | ss_hot_low | at most 5.5 dB |
-| rollett_k | 603 | 587 | | ff_cold_high | above 1 |
-| delta | 0.438 | 0.440 | | ss_cold_low | below 1 |
-| startup_ramp, startup_release | 4.97 mA | 4.97 mA | | ss_cold_low | at least 2 mA |
-| startup_settle | 0.97 us | 0.97 us | | ss_cold_low | at most 2 us |
-| gain_mismatch | 17.64 dB | 17.57 dB | | ss_hot_low, least sample | at least 10 dB |
-| pd_current (own) | 0.015 uA | 0.015 uA | | ss_hot_low | at most 10 uA |
+| function | 17.98 dB | 17.90 dB | | ss_hot_low | at least 11 dB |
+| gain | 16.89 dB | 16.85 dB | 16.76 dB | ss_hot_low | at least 11 dB |
+| gain_floor (own) | 16.89 dB | 16.85 dB | | ss_hot_low | at least 14 dB |
+| ripple, ripple_target (own) | 1.87 dB | 1.74 dB | | ff_cold_high | at most 3 dB, at most 2.5 dB |
+| s11 | -12.45 dB | -12.65 dB | | ff_cold_high | at most -8 dB |
+| noise_figure | 4.98 dB | 4.84 dB | | ss_hot_low | at most 5.5 dB |
+| rollett_k | 456 | 450 | | ff_cold_high | above 1 |
+| delta | 0.458 | 0.460 | | ss_cold_low | below 1 |
+| startup_ramp, startup_release | 5.12 mA | 5.12 mA | | ss_cold_low | at least 2 mA |
+| startup_settle | 0.95 us | 0.95 us | | ss_cold_low | at most 2 us |
+| gain_mismatch | 17.00 dB | 16.92 dB | | ss_hot_low, least sample | at least 10 dB |
+| pd_current (own) | 0.021 uA | 0.021 uA | | ss_hot_low | at most 10 uA |
 | m1_current (own) | 1.068 | 1.068 | | ss_cold_low | 0.92 to 1.08 |
-| iip3_transistors (own) | -9.09 dBm | -9.34 dBm | | ss_hot_low, ss_cold_low | at least -10 dBm |
-| model_agreement | | | 0.30 dB | ss_cold_low | at most 1 dB |
-| model_iip3 (own) | | | 0.66 dB (model more linear) | ff_cold_high | at most 1 dB |
-| iip3 (stretch) | | | -8.94 dBm | ss_hot_low | at least -10 dBm |
+| iip3_transistors (own) | -8.39 dBm | -9.16 dBm | | ss_cold_low | at least -10 dBm |
+| im3_slope (own) | 2.73 | 2.84 | | ff_cold_high | 2.5 to 3.5 dB/dB |
+| iip3_mismatch (own) | | MISMATCH_IIP3 | | ss_cold_low, least sample | at least -10 dBm |
+| model_agreement | | | 0.28 dB | ss_cold_low | at most 1 dB |
+| model_iip3 (own) | | | 0.58 dB (model less linear) | ff_cold_high | at most 1 dB |
+| iip3 (stretch) | | | -8.21 dBm | ss_cold_low | at least -10 dBm |
 
-The IIP3 and the IM3 per node at each corner, from the linearity bench on the extracted core, are given below. IM3 is the worse sideband against its tone, at -35 dBm per tone.
+The IIP3 and the IM3 per node at each corner, from the linearity bench on the extracted core, are given below. IM3 is the worse sideband against its tone at -30 dBm a tone, and the IIP3 is given at each level.
 
-| Corner | Coils | IIP3 | IM3 at D1 | IM3 at D3 | IM3 at RFOUT |
-|---|---|---|---|---|---|
-| tt | lumped | -3.96 dBm | -68.2 dBc | -59.7 dBc | -62.1 dBc |
-| | drawn | -5.24 dBm | -66.9 dBc | -58.0 dBc | -59.5 dBc |
-| ss_hot_low | lumped | -9.09 dBm | -69.2 dBc | -58.1 dBc | -51.8 dBc |
-| | drawn | -9.20 dBm | -68.1 dBc | -57.6 dBc | -51.6 dBc |
-| ss_cold_low | lumped | -8.41 dBm | -63.3 dBc | -52.9 dBc | -53.2 dBc |
-| | drawn | -9.34 dBm | -61.9 dBc | -51.4 dBc | -51.3 dBc |
-| ff_cold_high | lumped | -7.22 dBm | -68.0 dBc | -54.1 dBc | -55.6 dBc |
-| | drawn | -8.18 dBm | -66.5 dBc | -52.8 dBc | -53.7 dBc |
+| Corner | Coils | IIP3 at -40 dBm | IIP3 at -30 dBm | Slope | IM3 at D1 | IM3 at D3 | IM3 at RFOUT |
+|---|---|---|---|---|---|---|---|
+| tt | lumped | -4.22 dBm | -4.33 dBm | 3.02 | -58.0 dBc | -51.9 dBc | -51.3 dBc |
+| | drawn | -5.33 dBm | -5.37 dBm | 3.01 | -56.6 dBc | -50.1 dBc | -49.3 dBc |
+| ss_hot_low | lumped | -6.90 dBm | -7.11 dBm | 3.03 | -57.9 dBc | -50.4 dBc | -45.8 dBc |
+| | drawn | -7.34 dBm | -7.53 dBm | 3.03 | -56.6 dBc | -49.4 dBc | -44.9 dBc |
+| ss_cold_low | lumped | -8.23 dBm | -8.39 dBm | 3.03 | -53.4 dBc | -45.1 dBc | -43.2 dBc |
+| | drawn | -9.06 dBm | -9.16 dBm | 3.02 | -51.9 dBc | -43.7 dBc | -41.7 dBc |
+| ff_cold_high | lumped | -3.43 dBm | -2.08 dBm | 2.73 | -60.1 dBc | -52.0 dBc | -55.8 dBc |
+| | drawn | -4.85 dBm | -4.03 dBm | 2.84 | -58.4 dBc | -50.2 dBc | -51.9 dBc |
 
-The amplifier was tuned again on the models of the drawn coils (ELVON design notes, section 21), because the earlier lumped inductors of 26 and 4.4 nH cannot be drawn with a self-resonance above the band. The retune met its gain and power targets. Its noise target (3.5 dB at tt, 4.5 dB at every corner) and its IIP3 target (-8 dBm at every corner, -5 dBm at tt) are missed in both configurations and stand in signoff/pending with their attempts. The IIP3 target at tt is met with the lumped coils and missed with the drawn ones (-5.24 dBm).
+The linearity work (ELVON design notes, sections 26 and 27) found where each corner's IM3 was made and removed most of it there. The follower mixed M2's second-order products at 100 MHz and 8 GHz into IM3 at the hot, low-supply corner, so M4 is now twice as wide at the same current, and M2's bias follows the supply, on which its IM3 null depends. Against the circuit before this work (extracted core, one level of -35 dBm a tone), the IIP3 with the drawn coils rose from -9.20 to -7.53 dBm at ss_hot_low and from -8.18 to -4.85 dBm at ff_cold_high, held at -5.4 dBm at tt and moved from -9.34 to -9.16 dBm at ss_cold_low. The ripple fell from 2.35 to 1.74 dB, and the noise figure at ss_hot_low rose from 4.67 to 4.84 dB. The targets of at least -8 dBm at every corner, -5 dBm at tt with the drawn coils, and a noise figure of 3.5 dB at tt and 4.5 dB at every corner stay missed after three recorded attempts each and stand in signoff/pending, where the least mismatch sample's IIP3 also stands.
 
-Each block's short bench and the whole-LNA benches also ran on the schematic with the lumped coils at the crossings that the specification's ranges allow (`make crossings`, ELVON crossings), and the whole LNA ran on the extracted core with the drawn coils' inductance at 0.9 and 1.1 times and their shunt capacitance at 0.9 and 1.35 times, which covers the coil model's stated error (`make inductor-sweep`, ELVON coil sweep). Neither was run again for the figures here. Their misses stand in signoff/pending: an IIP3 of -11.15 dBm at ss, 85 C, 1.08 V with res and cap bcs, lna_cascode's peak at 4.60 and 4.59 GHz at the slow corners with the coils at 1.1 times (window 4.7 to 5.7 GHz), and an IIP3 of -10.25 dBm at ss_cold_low with the drawn coils' inductance at 0.9 times. Every other row holds in both.
+Each block's short bench and the whole-LNA benches also ran on the schematic at the crossings that the specification's ranges allow, with the lumped coils and, for the whole LNA, with the drawn coils' models as well (`make crossings`, ELVON crossings). The whole LNA ran on the extracted core with the drawn coils' inductance at 0.9 and 1.1 times and their shunt capacitance at 0.9 and 1.35 times, which covers the coil model's stated error (`make inductor-sweep`, ELVON coil sweep). Both were run on the present design. Every whole-LNA row holds at every crossing with both coil sets: the least IIP3 is -9.09 dBm with the lumped coils (ss, 85 C, 1.08 V, res and cap bcs) and -9.46 dBm with the drawn coils (ss_cold_low), and the greatest ripple is 2.05 and 2.06 dB at the res-and-cap-bcs crossing. In the coil sweep every row holds in all 16 cases, with the least IIP3 at -9.93 dBm (ss_cold_low, inductance at 0.9 times). The one miss is lna_cascode's own peak, 4.61 and 4.56 GHz at the slow corners with the coils at 1.1 times and 4.68 GHz at ss_cold_low with a coil Q of 8, against the block row's 4.7 GHz, which stands in signoff/pending with three recorded attempts.
 
 ## 3 Layout
 
-Each block is drawn by one KLayout script in layout/ and has a configuration of its own in signoff/ with zero DRC errors, an LVS match and one row on a short bench of its own. layout/elvon_core.py places the four drawn blocks in one column and draws the wires between them, and signoff/elvon_core.toml holds the core to the same checks. Each coil is drawn by layout/coil_ls.py, coil_l1.py or coil_l2.py at the geometry of cells/coils.spice. The areas are those that `signoff run` reports (the bounding box for the blocks and the core, the PCell's marker outline for the coils). The block figures are the worst corner of the last `signoff run` of each cell's configuration on the extracted cell, which was not repeated for this page, and the coil figures from the coil record (`make coils`, ELVON coils, section 1).
+Each block is drawn by one KLayout script in layout/ and has a configuration of its own in signoff/ with zero DRC errors, an LVS match and one row on a short bench of its own. layout/elvon_core.py places the four drawn blocks in one column and draws the wires between them, and signoff/elvon_core.toml holds the core to the same checks. Each coil is drawn by layout/coil_ls.py, coil_l1.py or coil_l2.py at the geometry of cells/coils.spice. The areas are those that `signoff run` reports (the bounding box for the blocks and the core, the PCell's marker outline for the coils). The block figures are the worst corner of `signoff run` of each cell's configuration on the extracted cell of the present design, and the coil figures from the coil record (`make coils`, ELVON coils, section 1).
 
 | Cell | Area | Geometry or row | Figure |
 |---|---|---|---|
-| lna_cg | 15046 um2 | cg_s11, at most -8 dB | -12.12 dB |
-| lna_cascode | 6048 um2 | cascode_peak, 4.7 to 5.7 GHz | 4.76 to 5.08 GHz |
-| lna_follower | 2962 um2 | follower_gain, at least -3.5 dB | -3.08 dB |
-| lna_bias | 11352 um2 | bias_startup, 60 to 500 uA after PD release | 113.7 uA |
-| elvon_core | 46057 um2 (203.7 by 226.1 um) | core_gain, at least 11 dB | 16.54 dB |
+| lna_cg | 15046 um2 | cg_s11, at most -8 dB | -12.09 dB |
+| lna_cascode | 6048 um2 | cascode_peak, 4.7 to 5.7 GHz | 4.73 to 5.01 GHz |
+| lna_follower | 3639 um2 | follower_gain, at least -3.5 dB | -2.78 dB |
+| lna_bias | 12438 um2 | bias_startup, 60 to 500 uA after PD release | 115.9 uA |
+| elvon_core | 51693 um2 (213.5 by 242.1 um) | core_gain, at least 11 dB | 16.89 dB |
 | coil_ls (Ls) | 88447 um2 (296.9 by 297.9 um) | w 8 um, s 2.1 um, d 140 um, 5 turns | 6.94 nH, 5.33 ohm, Q 9.8 at 4 GHz, self-resonance 10.33 GHz |
 | coil_l1 (L1) | 76330 um2 (275.8 by 276.8 um) | w 4 um, s 2.1 um, d 110 um, 9 turns | 17.44 nH, 19.05 ohm, Q 4.9 at 4 GHz, self-resonance 7.65 GHz |
 | coil_l2 (L2) | 55309 um2 (234.7 by 235.7 um) | w 4 um, s 2.1 um, d 130 um, 4 turns | 4.49 nH, 8.22 ohm, Q 8.8 at 4 GHz, self-resonance 17.56 GHz |
 
-The core takes 46057 um2 and the three coils 220086 um2, so the IP takes 266143 um2 before any space between the cells. The coils' figures come from the coil model, not from an EM run. Against the kit vendor's 2-turn coil the model reads the inductance 6.6 to 8.3 percent high, the peak Q 1.4 to 9.0 percent low and the self-resonance 1.2 to 12.7 percent high. The pictures (`make layout-figures`) are doc/figures/layout_{cell}.png.
+The core takes 51693 um2 and the three coils 220086 um2, so the IP takes 271779 um2 before any space between the cells. The coils' figures come from the coil model, not from an EM run. Against the kit vendor's 2-turn coil the model reads the inductance 6.6 to 8.3 percent high, the peak Q 1.4 to 9.0 percent low and the self-resonance 1.2 to 12.7 percent high. The pictures (`make layout-figures`) are doc/figures/layout_{cell}.png.
 
 ## 4 Sign-off
 
-The project needs `signoff`, the sign-off command installed on the design machine, together with ngspice 45, OpenVAF, KLayout and the IHP SG13G2 kit under PDK_ROOT. Its last line is the verdict, and only SIGNOFF PASS is signed off. signoff/pending, which `make test` prints last, holds the project's own open items that no check of signoff judges: the retune's missed noise and IIP3 targets, the misses of `make crossings` and `make inductor-sweep`, and the coil configurations' extraction check and rows, which signoff cannot run on a coil's own netlist (`make coil-check` stands in for them). The coil configurations therefore end open, not passed.
+The project needs `signoff`, the sign-off command installed on the design machine, together with ngspice 45, OpenVAF, KLayout and the IHP SG13G2 kit under PDK_ROOT. Its last line is the verdict, and only SIGNOFF PASS is signed off. signoff/pending, which `make test` prints last, holds the open items: the missed noise figure and IIP3 targets, the row iip3_mismatch of signoff/elvon_coils.toml, whose least sample misses -10 dBm, the misses of `make crossings` and `make inductor-sweep`, and the coil configurations' extraction check and rows, which signoff cannot run on a coil's own netlist (`make coil-check` stands in for them). signoff/elvon_coils.toml and the coil configurations therefore end open, not passed.
 
 Every row of signoff/elvon.toml and signoff/elvon_coils.toml runs on the extracted core. The model bench of signoff/elvon.toml fits the Verilog-A model at each corner from block runs on the four blocks' own extractions with the core's wire capacitances, builds it with OpenVAF and compares it with the extracted core on the lumped coils. The planted fault coupling_cap_tenth (XCC drawn at a tenth of its side, in the schematic and the layout script) must fail the model's own least-gain row, and the planted one-turn short of L1 must fail LVS.
 
@@ -145,7 +141,7 @@ The folders hold the following.
 |---|---|
 | cells/ | lna_cg, lna_cascode, lna_follower, lna_bias, the core elvon_core, the top elvon_lna, the coil model inductor2, the coils' geometry and lumped values (coils), the lumped coils (coils_lumped with inductor_q10), the drawn coils' models (coils_drawn), the coils' tolerance parameters (coil_nominal) and the coil cells coil_l1, coil_l2 and coil_ls |
 | model/ | elvon_lna.va, the Verilog-A model for OpenVAF |
-| benches/ | ngspice decks: function, ac, noise, stability, startup, linearity, the block and core benches, the coil benches, headroom, and model/ with the model bench's decks |
+| benches/ | ngspice decks: function, ac, noise, stability, startup, linearity and its short form for the mismatch samples, the block and core benches, the coil benches, headroom, and model/ with the model bench's decks |
 | layout/ | one KLayout script a block, one for the core and one a coil, and kit/ with their shared basics, the coil drawing, netlist and check scripts and the snapshot script |
 | elvon/ | measurement package (raw files, gain, S-parameters, K, noise figure, two-tone, coil values, model fit and bench, sweeps, crossing and datasheet tables, plots) |
 | signoff/ | elvon.toml, the locked elvon.limits.toml, elvon_coils.toml, the core's, one configuration a block and one a coil, and the pending list |
