@@ -332,7 +332,7 @@ The design on drawn coils was measured outside the project at eleven corners, an
    * - G3 CI time with the mismatch IIP3 row
      - 30 samples of a full linearity run in both configurations would add some 63 minutes on two cores.
      - serious
-     - The mismatch row runs in signoff/elvon_coils.toml only, on benches/linearity_short.sp (8 ps step, 3 to 13 ns window, some 11 s of one core a sample on the extracted core), whose intercepts agree with a 1 ps run to 0.05 dB at tt and ss_cold_low.
+     - The mismatch row runs in signoff/elvon_coils.toml only, on benches/linearity_short.sp (8 ps step, 3 to 13 ns window), whose intercepts agree with a 1 ps run to 0.05 dB at tt and ss_cold_low. The 30 samples on the extracted core took 5.5 and 16.7 minutes of CPU in two runs on a loaded machine, 11 to 33 s a sample.
      - The CI times on eight and two cores in the closing record.
    * - G4 a replica that copies a resistance that no signed-off run holds
      - Extraction is for capacitance only, so the wires of the Ls path have no resistance in any signed-off run.
