@@ -9,6 +9,13 @@ from elvon.rf import MeasureError, Z0, db20
 
 MILLIWATT = 1e-3
 
+# two-tone plan of the linearity benches and the model bench
+# The decks write one raw file a level, NAME_low.raw and NAME_high.raw.
+TONE_LOW     = 3.95e9
+TONE_HIGH    = 4.05e9
+TONE_WINDOW  = (5e-9, 25e-9)
+LEVELS_DBM   = {"low": -40.0, "high": -30.0}
+
 
 def products(low, high, order=3):
     """Every positive m f1 + n f2 with |m| + |n| up to order, sorted."""

@@ -31,11 +31,11 @@ FIT_LOW      = 2.0e9
 FIT_HIGH     = 7.0e9
 NOISE_POINTS = (3.1e9, 5.0e9)
 
-TONE_LOW     = 3.95e9
-TONE_HIGH    = 4.05e9
-TONE_WINDOW  = (5e-9, 25e-9)
+TONE_LOW     = linearity.TONE_LOW
+TONE_HIGH    = linearity.TONE_HIGH
+TONE_WINDOW  = linearity.TONE_WINDOW
 TONES        = (TONE_LOW, TONE_HIGH, 2 * TONE_LOW - TONE_HIGH, 2 * TONE_HIGH - TONE_LOW)
-TONE_LEVELS  = ("low", "high")
+TONE_LEVELS  = tuple(linearity.LEVELS_DBM)
 LARGE_TONE   = 4.0e9
 LARGE_WINDOW = (10e-9, 30e-9)
 

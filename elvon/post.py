@@ -73,14 +73,14 @@ TONE_WINDOW     = (TONE_STOP - 10e-9, TONE_STOP)
 # Two-tone run (seconds, hertz)
 # ---------------------------------------------------------------------------
 
-TWO_TONE_LOW     = 3.95e9
-TWO_TONE_HIGH    = 4.05e9
-TWO_TONE_WINDOW  = (5e-9, 25e-9)
+TWO_TONE_LOW     = linearity.TONE_LOW
+TWO_TONE_HIGH    = linearity.TONE_HIGH
+TWO_TONE_WINDOW  = linearity.TONE_WINDOW
 SHORT_WINDOW     = (3e-9, 13e-9)
 TWO_TONE_NODES   = {"d1": ".d1", "d3": ".d3", "rfout": "v(rfout)"}
 
 # drive levels of the two runs, dBm a tone
-TWO_TONE_LEVELS  = {"low": ("lin_low.raw", -40.0), "high": ("lin_high.raw", -30.0)}
+TWO_TONE_LEVELS  = {level: (f"lin_{level}.raw", dbm) for level, dbm in linearity.LEVELS_DBM.items()}
 LEVEL_TOLERANCE  = 0.05
 
 
