@@ -48,7 +48,7 @@ pending:
 	@echo "== signoff/pending: open items"
 	@cat signoff/pending
 
-test: pytest layout coil-check signoff-all pending
+test: layout pytest coil-check lna-check signoff-all pending
 
 # ---------------------------------------------------------------------------
 # Datasheet curves
@@ -107,7 +107,11 @@ datasheet: figures model-sweeps layout-figures
 # GDS is never committed, so test builds it first.
 PDK_ROOT      ?= /opt/pdk
 KLAYOUT_TECH  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
-KLAYOUT       := KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r
+# The kit's PCell library writes its preprocessed code to a fixed name in
+# the temporary folder and removes it after, so two builds side by side (as
+# signoff builds its faults) break each other. Each tree gets its own.
+KLAYOUT_TMP   := $(CURDIR)/build/tmp
+KLAYOUT       := mkdir -p $(KLAYOUT_TMP) && TMPDIR=$(KLAYOUT_TMP) KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r
 DRAWN         := $(basename $(notdir $(wildcard layout/*.py)))
 GDS           := $(DRAWN:%=build/gds/%.gds)
 
@@ -118,8 +122,9 @@ layout: $(GDS)
 build/gds/%.gds: layout/%.py layout/kit/__init__.py
 	$(KLAYOUT) $<
 
-# the core places the drawn blocks
+# the core places the drawn blocks, and the whole IP the core and the coils
 build/gds/elvon_core.gds: $(filter build/gds/lna_%.gds,$(GDS))
+build/gds/elvon_lna.gds: build/gds/elvon_core.gds $(filter build/gds/coil_%.gds,$(GDS))
 
 layout-figures: layout
 	@for cell in $(DRAWN); do \
@@ -156,6 +161,33 @@ coil-check: venv layout
 	@for cell in $(COILS); do \
 	    $(BIN)/python3 layout/kit/coil_check.py build/gds/$$cell.gds build/extracted_own/$$cell.spice || exit $$?; \
 	done
+
+# ---------------------------------------------------------------------------
+# Whole IP: wires and coupling
+# ---------------------------------------------------------------------------
+
+# lna_include.py reads the whole GDS and writes, under build/layout, the
+# drawn coils' subcircuits with the wires from the core's pins and the K
+# lines of the coils as placed (signoff/elvon_coils.toml includes it), the
+# same with the coupling at twice its value and at twice with the other
+# sign, and the K lines of the whole IP's own netlist, which it writes to
+# build/extracted_own from Magic's core and the wires' R and C.
+LNA_INCLUDE := build/layout/elvon_lna_coils.spice
+
+layout: $(LNA_INCLUDE)
+
+$(LNA_INCLUDE): build/gds/elvon_lna.gds layout/kit/lna_include.py layout/kit/coupling.py \
+                cells/coils_lumped.spice cells/coils.spice cells/inductor2.spice
+	signoff extract signoff/elvon_core.toml elvon_core
+	$(PYTHON_EXE) layout/kit/lna_include.py build/gds/elvon_lna.gds build/layout
+
+# The lumped coil_ls of signoff/elvon.toml carries the drawn Ls path's
+# resistance as ls_path_r (cells/coils_lumped.spice). lna-check stops when
+# the drawn path has moved more than 5 percent from it.
+.PHONY: lna-check
+
+lna-check: layout
+	$(PYTHON_EXE) layout/kit/lna_include.py --check-lumped build/layout
 
 # ---------------------------------------------------------------------------
 # Coil values
@@ -206,6 +238,19 @@ INDUCTORS := crossings/elvon_inductors.toml
 inductor-sweep: venv layout
 	-signoff sim $(INDUCTORS) function ac noise stability linearity --samples 0 -j 4 --out build/inductors
 	$(BIN)/python3 -m elvon.crossings $(INDUCTORS) build/inductors/spec/values.csv doc/inductors.rst
+
+# Outside CI: the small-signal rows of the drawn-coil configuration with
+# every coupling factor of the whole IP at twice its value, with its own
+# sign and with the other.
+COUPLING := crossings/elvon_coupling.toml
+
+.PHONY: coupling-sweep
+
+coupling-sweep: venv layout
+	-signoff sim $(COUPLING) ac stability -D coupling=x2 --samples 0 -j 4 --out build/coupling_x2
+	-signoff sim $(COUPLING) ac stability -D coupling=neg2 --samples 0 -j 4 --out build/coupling_neg2
+	$(BIN)/python3 -m elvon.crossings $(COUPLING) build/coupling_x2/spec/values.csv \
+	    --drawn build/coupling_neg2/spec/values.csv doc/coupling.rst
 
 clean:
 	rm -rf build

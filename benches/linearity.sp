@@ -39,6 +39,10 @@ tran 4p 25n
 write lin_low.raw v(vs) v(rfout) v(xdut.xcore.d1) v(xdut.xcore.d3)
 
 * -30 dBm a tone (20 mV open-circuit)
+* With the coils' K lines in the deck, a second tran in one session gives
+* IM3 that no fresh run gives (-19 dBc at RFOUT where a fresh run gives
+* -52.6), so the circuit is read anew before the second level.
+reset
 alter @vs1[sin] = [ 0 20m 3.95e9 ]
 alter @vs2[sin] = [ 0 20m 4.05e9 ]
 tran 4p 25n

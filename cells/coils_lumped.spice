@@ -6,8 +6,14 @@
 * resistance and shunt branches from cells/coils.spice. lscale, cscale and
 * lq are tolerance parameters of the sweeps (cells/coil_nominal.spice).
 
+* Ls path: the wires from the core's RFIN and VSS pins to Ls as drawn in
+* the whole IP, lead and return, with the metal's coefficient. make layout
+* stops when the drawn path is more than 5 percent off this value.
+.param ls_path_r = 0.587
+
 .subckt coil_ls RFIN VSS
-XL    RFIN VSS  inductor_q10 l={ls_l * lscale} rdc={ls_rdc} q={lq}
+RPATH RFIN LSP  {ls_path_r}  tc1=3.8e-3
+XL    LSP  VSS  inductor_q10 l={ls_l * lscale} rdc={ls_rdc} q={lq}
 +     cox={ls_cox * cscale} rsub={ls_rsub} csub={ls_csub * cscale} cacross={ls_cacross * cscale}
 .ends coil_ls
 

@@ -325,7 +325,99 @@ Each block is drawn by a KLayout script in layout/ from the kit's parametric cel
      - 234.7 by 235.7
      - 55309
 
-The three coils take 220086 um2, over four times the core, and the four cells together 271779 um2 before any space between them. Most of each block is MIM capacitance for decoupling. The pictures below are drawn from the GDS of each cell by ``make layout-figures`` (doc/figures/layout_{cell}.png), and they show the drawn layout, not a simulation.
+The three coils take 220086 um2, over four times the core. Most of each block is MIM capacitance for decoupling.
+
+8.1 The whole IP
+----------------
+
+The integrator receives elvon_lna, drawn by layout/elvon_lna.py: the core with L1 to its left, facing the core's LD1 pin across a 41 um channel, Ls below L1 and the core, and L2 above the core, so that Ls and L2 sit on opposite sides of it. Each coil's leads face the core. The channel carries the wires of the core's other left-edge pins: RFIN and VSS down to Ls, LD2 and RFOUT up, and L1's VDD lead up to a TopMetal1 bus over the core's top edge. signoff/elvon_lna.toml holds the whole GDS at zero DRC errors and an LVS match by the kit's KLayout deck, which extracts the MOS, rppd, rsil, cap_cmim and the three inductor2 coils in one pass, and it catches both planted layout faults (L1 and L2 swapped between LD1 and LD2, and Ls on RFOUT's pin). Its row lna_function runs the function bench on the project's own netlist of the whole IP (Magic's core, the coils read from the GDS, the wires' R and C) with the coupling of section 8.2.
+
+The outline is 531.6 by 863.6 um, 459114 um2. The pins are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Metal
+     - Place
+   * - RFIN
+     - TopMetal2
+     - on the RFIN wire in the channel, 12 um wide, reached through the 28 um gap between L1 and Ls
+   * - VSS
+     - TopMetal2
+     - on the VSS wire beside RFIN, in the same gap
+   * - VDD
+     - TopMetal1
+     - right edge, end of the 16 um VDD bus
+   * - RFOUT
+     - TopMetal2
+     - right edge, 3 um wide, over the VDD bus
+   * - PD
+     - Metal3
+     - right edge, the core's own pin
+
+Every wire that carries a stage's current is sized at 1 mA per um or less at ff, 85 C, 1.32 V, with M1's 7.07 mA in the LD1, RFIN, VSS and L1 VDD wires (8 to 12 um), the cascode's 1.81 mA in the LD2 and L2 VDD wires (3 and 4 um) and 15.6 mA in the VDD bus (16 um). The two necks where the LD1 and RFIN wires meet the core's 2.4 and 3 um pins are held to TopMetal1's 15 mA per um, as the pins are.
+
+.. figure:: figures/layout_elvon_lna.png
+
+   The whole IP, elvon_lna: L2 above the core, L1 to its left and Ls below (``make layout-figures``, drawn layout).
+
+8.2 Wires and coupling
+----------------------
+
+``make layout`` computes, from the whole GDS, the R, L and C of each wire between a core pin and a coil (layout/kit/lna_include.py) and the mutual inductance of each pair of placed coils by a Neumann sum over their drawn metal (layout/kit/coupling.py), and writes them into the include that signoff/elvon_coils.toml simulates. The figures are given in the two tables below, from the present layout. Resistance is at 27 C and rises with the metal's 3800 ppm/K.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Wire
+     - R (mohm)
+     - L (pH)
+     - C (fF)
+   * - LD1 to L1
+     - 110.6
+     - 24.0
+     - 6.19
+   * - RFIN to Ls
+     - 244.6
+     - 104.4
+     - 22.37
+   * - VSS to Ls
+     - 341.8
+     - 118.3
+     - 31.39
+   * - VDD to L1 (with the bus)
+     - 498.3
+     - 279.6
+     - 64.75
+   * - VDD to L2
+     - 108.0
+     - 12.6
+     - 2.82
+   * - LD2 to L2
+     - 1309.2
+     - 144.7
+     - 20.01
+
+The RFIN and VSS wires have 11.88 fF between them, and the LD1 and RFIN wires 0.39 fF. The coupling factor of each pair, for currents from each coil's first terminal (Ls from RFIN, L1 and L2 from VDD) to its second, is given below with k = M over the root of the two main inductors of the coil model.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pair
+     - M (pH)
+     - k
+   * - Ls, L1
+     - +80.07
+     - +0.00761
+   * - Ls, L2
+     - +2.98
+     - +0.00057
+   * - L1, L2
+     - -38.24
+     - -0.00455
+
+The Neumann sum gives the coils' own inductance as 6.65, 16.86 and 4.20 nH, 3 to 7 percent under the model's 6.94, 17.44 and 4.49 nH. The small-signal rows hold at every corner with every coupling factor doubled, with either sign (``make coupling-sweep``, ELVON doubled coupling). The pictures below are drawn from the GDS of each cell by ``make layout-figures`` (doc/figures/layout_{cell}.png), and they show the drawn layout, not a simulation.
 
 .. figure:: figures/layout_elvon_core.png
 

@@ -288,7 +288,7 @@ The landed design was read as netlists, layouts, decks and run logs, and measure
 7 Review of the design on drawn coils and of the plan for linearity and the whole IP
 ====================================================================================
 
-The design on drawn coils was measured outside the project at eleven corners, and the plan for its linearity and for the whole IP was then read against the built design, the tool notes and the sign-off command. The table gives each finding with its failing case, its severity, the fix and the test or run that covers it. G1, G2 and G4 belong to the whole IP and the gain step and stay open until those are built.
+The design on drawn coils was measured outside the project at eleven corners, and the plan for its linearity and for the whole IP was then read against the built design, the tool notes and the sign-off command. The table gives each finding with its failing case, its severity, the fix and the test or run that covers it. G2 belongs to the gain step and stays open until it is built. M5 of the review of the plan for modes and views is completed here with the whole IP.
 
 .. list-table::
    :header-rows: 1
@@ -312,8 +312,8 @@ The design on drawn coils was measured outside the project at eleven corners, an
    * - E3 the coils' coupling left out of the whole IP
      - Side by side with 20 to 50 um between edges, the drawn coils couple with k of 0.018 to 0.033, and Ls with L2 closes a loop around the whole gain.
      - serious
-     - Open. The whole IP, its coupling script and the include with the K lines are the next issue's.
-     - Not yet covered.
+     - Ls and L2 sit on opposite sides of the core (layout/elvon_lna.py). layout/kit/coupling.py computes each pair's mutual inductance from the drawn metal, with its sign from the drawn lead order, and make layout writes the K lines into the include of signoff/elvon_coils.toml. As placed, k is +0.0076 (Ls, L1), +0.0006 (Ls, L2) and -0.0046 (L1, L2), because the coils' markers keep their metal some 90 um apart (design notes, section 30).
+     - Every row of signoff/elvon_coils.toml with the computed coupling; ``make coupling-sweep`` with every factor doubled at either sign (doc/coupling.rst); tests/test_coupling.py.
    * - E4 a pending row with no attempt
      - crossing_cascode_peak_l110 stood in signoff/pending with no recorded attempt.
      - minor
@@ -322,8 +322,8 @@ The design on drawn coils was measured outside the project at eleven corners, an
    * - G1 the coupling cannot ride in an extracted netlist
      - signoff's own-netlist route refuses K lines and inductors, and a K line reaches an inductor inside a subcircuit only from the deck's top level.
      - serious
-     - Open. elvon_core stays the listed cell, and the coupling is planned as an include with top-level K lines.
-     - Not yet covered.
+     - elvon_core stays the listed cell of signoff/elvon_coils.toml. make layout writes build/layout/elvon_lna_coils.spice with the drawn coils, the wires' R, L and C, and top-level K lines on each coil's main inductor by its flattened name. signoff/elvon_lna.toml simulates the whole IP's own netlist (kit devices, R and C) with its K lines in a second include.
+     - tests/test_include.py (a K line on a missing inductor stops the run, a flattened name couples), every row of signoff/elvon_coils.toml, row lna_function of signoff/elvon_lna.toml, ``make coupling-sweep``.
    * - G2 the gain step's IIP3 row cannot hold once the high state is linear
      - A low-state IIP3 6 dB above the high state's needs -2 dBm at ss_cold_low, beyond M1's own IM3.
      - serious
@@ -337,8 +337,13 @@ The design on drawn coils was measured outside the project at eleven corners, an
    * - G4 a replica that copies a resistance that no signed-off run holds
      - Extraction is for capacitance only, so the wires of the Ls path have no resistance in any signed-off run.
      - serious
-     - Open until the whole IP is drawn.
-     - Not yet covered.
+     - The Ls path has 0.586 ohm at 27 C as drawn (lead and return). It is carried, with the metal's 3800 ppm/K, in the include and in the lumped coil_ls (RPATH, ls_path_r), and make lna-check, which make test runs, stops when the drawn path moves more than 5 percent from ls_path_r. The VB1 replica does not copy it, and M1 runs 1.5 percent low for it (design notes, section 29).
+     - Row m1_current in both configurations.
+   * - M5 LVS of the whole IP cannot see its coils
+     - Magic extracts a spiral as one conductor, joining RFIN to VSS through Ls and LD1 and LD2 to VDD, so a coil wired to the wrong pin would still match.
+     - serious
+     - signoff runs the kit's KLayout deck on the whole GDS, which extracts MOS, rppd, rsil, cap_cmim and the three inductor2 coils with their turns and the nets on their leads (113 devices and 5 ports matched). Magic's LVS stays on the core. The whole IP's own netlist is Magic's core, the coils read from the GDS and the wires' R and C, with the coils' metal capacitance left to their model.
+     - signoff/elvon_lna.toml: lvs, and its faults coils_l1_l2_swapped and ls_on_rfout, both caught by lvs.
    * - G5 one two-tone level cannot sign off a cancelled cubic
      - Near a cancellation the IM3 at one level is a residual and fifth-order terms, so its intercept overstates the IIP3.
      - serious

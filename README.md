@@ -11,15 +11,15 @@ ELVON is a wideband low-noise amplifier IP for band group 1 of an MB-OFDM ultra-
      150 fF                         [ lna_bias ] <-- PD
 ```
 
-The drawn core, elvon_core, holds the four blocks and the wires between them. The three coils are drawn beside it as cells of their own (coil_ls, coil_l1, coil_l2), each the kit's symmetric octagonal inductor2 PCell on TopMetal2, and cells/inductor2.spice models them from their geometry and the SG13G2 stack. The top level elvon_lna is elvon_core with the three coils. Every resistor and capacitor inside the core is a kit device (rppd, rsil, cap_cmim), and every transistor is sg13_lv MOS. The cells are drawn from the kit's parametric cells by the scripts in layout/, and model/elvon_lna.va is a Verilog-A model of the whole LNA for system simulation.
+The drawn core, elvon_core, holds the four blocks and the wires between them. The three coils are drawn beside it as cells of their own (coil_ls, coil_l1, coil_l2), each the kit's symmetric octagonal inductor2 PCell on TopMetal2, and cells/inductor2.spice models them from their geometry and the SG13G2 stack. The top level elvon_lna is elvon_core with the three coils, and it is drawn whole by layout/elvon_lna.py, with the wires from the core's pins to the coils. Every resistor and capacitor inside the core is a kit device (rppd, rsil, cap_cmim), and every transistor is sg13_lv MOS. The cells are drawn from the kit's parametric cells by the scripts in layout/, and model/elvon_lna.va is a Verilog-A model of the whole LNA for system simulation.
 
-Two configurations simulate the extracted core. signoff/elvon.toml, whose specification limits are locked, uses lumped coils with a Q of 10 that carry the drawn coils' low-frequency inductance, DC resistance and oxide and substrate branches. signoff/elvon_coils.toml runs the same benches with the drawn coils' own models and holds every binding limit of the specification as a row of the project's own, with the noise figure at tt at most 4.0 dB.
+Two configurations simulate the extracted core. signoff/elvon.toml, whose specification limits are locked, uses lumped coils with a Q of 10 that carry the drawn coils' low-frequency inductance, DC resistance and oxide and substrate branches. signoff/elvon_coils.toml runs the same benches with the drawn coils' own models, the wires from the core's pins to the coils and the coils' coupling as placed in the whole IP, and holds every binding limit of the specification as a row of the project's own, with the noise figure at tt at most 4.0 dB.
 
 The datasheet is [doc/datasheet.rst](doc/datasheet.rst). It gives every row with its least, typical and greatest figure over the corners, from the worse of the two configurations where both hold the row, and it gives the curves, the model with its parameters at each corner, the layout and the drawn coils.
 
 ## 1 Results at typical
 
-The figures below are at the tt corner (1.2 V, 27 C). The two extracted-core columns come from the runs of `make figures` (`signoff sim signoff/elvon.toml BENCH` and `signoff sim signoff/elvon_coils.toml BENCH`), which simulate the extracted core with each configuration's coils exactly as `signoff run` does. The model column comes from the model bench at tt (`make model-sweeps`, `signoff sim signoff/elvon.toml model`), which fits the Verilog-A model from block runs and simulates it in the same source and load.
+The figures below are at the tt corner (1.2 V, 27 C). The tables of sections 1 and 2 come from the runs of `make figures` on the design before the whole IP was drawn, that is, with the drawn coils but without their wires and coupling. The rows of both configurations on the present design, with the wires and coupling, are in section 3.1. The two extracted-core columns come from the runs of `make figures` (`signoff sim signoff/elvon.toml BENCH` and `signoff sim signoff/elvon_coils.toml BENCH`), which simulate the extracted core with each configuration's coils exactly as `signoff run` does. The model column comes from the model bench at tt (`make model-sweeps`, `signoff sim signoff/elvon.toml model`), which fits the Verilog-A model from block runs and simulates it in the same source and load.
 
 | Figure | Lumped coils | Drawn coils | Model | Limit | Row (bench) |
 |---|---|---|---|---|---|
@@ -106,7 +106,37 @@ Each block is drawn by one KLayout script in layout/ and has a configuration of 
 | coil_l1 (L1) | 76330 um2 (275.8 by 276.8 um) | w 4 um, s 2.1 um, d 110 um, 9 turns | 17.44 nH, 19.05 ohm, Q 4.9 at 4 GHz, self-resonance 7.65 GHz |
 | coil_l2 (L2) | 55309 um2 (234.7 by 235.7 um) | w 4 um, s 2.1 um, d 130 um, 4 turns | 4.49 nH, 8.22 ohm, Q 8.8 at 4 GHz, self-resonance 17.56 GHz |
 
-The core takes 51693 um2 and the three coils 220086 um2, so the IP takes 271779 um2 before any space between the cells. The coils' figures come from the coil model, not from an EM run. Against the kit vendor's 2-turn coil the model reads the inductance 6.6 to 8.3 percent high, the peak Q 1.4 to 9.0 percent low and the self-resonance 1.2 to 12.7 percent high. The pictures (`make layout-figures`) are doc/figures/layout_{cell}.png.
+The core takes 51693 um2 and the three coils 220086 um2. The coils' figures come from the coil model, not from an EM run. Against the kit vendor's 2-turn coil the model reads the inductance 6.6 to 8.3 percent high, the peak Q 1.4 to 9.0 percent low and the self-resonance 1.2 to 12.7 percent high. The pictures (`make layout-figures`) are doc/figures/layout_{cell}.png.
+
+### 3.1 The whole IP
+
+layout/elvon_lna.py places the core with L1 to its left across a 41 um channel of wires, Ls below L1 and the core, and L2 above the core, so Ls and L2 are on opposite sides of it. The IP is 531.6 by 863.6 um (459114 um2). signoff/elvon_lna.toml holds the whole GDS at zero DRC errors and an LVS match by the kit's KLayout deck (MOS, rppd, rsil, cap_cmim and the three inductor2 coils in one pass), and its two planted layout faults, L1 and L2 swapped between LD1 and LD2 and Ls on RFOUT's pin, must each fail LVS. `make layout` computes the R, L and C of every wire to a coil and the coils' mutual inductance by a Neumann sum over their drawn metal, and writes them into the include that signoff/elvon_coils.toml simulates. The coupling factors as placed are +0.0076 (Ls, L1), +0.0006 (Ls, L2) and -0.0046 (L1, L2). The datasheet (section 8) gives the pins, the wires' figures and the coupling.
+
+![The whole IP: L2 above the core, L1 to its left and Ls below](doc/figures/layout_elvon_lna.png)
+
+The rows of signoff/elvon_coils.toml on the present design, with the wires and the coupling in every run, are given below from `signoff run signoff/elvon_coils.toml` (extracted core) at their worst corner, with the figures of the same runs before the whole IP was drawn beside them.
+
+| Row | With wires and coupling | Worst corner | Before | Limit |
+|---|---|---|---|---|
+| function | 18.52 dB | ss_hot_low | 17.90 dB | at least 11 dB |
+| gain, gain_floor | 17.51 dB | ss_hot_low | 16.85 dB | at least 11 dB, at least 14 dB |
+| ripple, ripple_target | 1.87 dB | ff_cold_high | 1.74 dB | at most 3 dB, at most 2.5 dB |
+| s11 | -12.21 dB | ff_cold_high | -12.65 dB | at most -8 dB |
+| noise_figure | 4.86 dB | ss_hot_low | 4.84 dB | at most 5.5 dB |
+| noise_figure_typical | 3.64 dB | tt | 3.61 dB | at most 4 dB |
+| rollett_k | 259 | ff_cold_high | 450 | above 1 |
+| delta | 0.481 | ss_cold_low | 0.460 | below 1 |
+| startup_ramp, startup_release | 5.10 mA | ss_cold_low | 5.12 mA | at least 2 mA |
+| startup_settle | 0.95 us | ss_cold_low | 0.95 us | at most 2 us |
+| gain_mismatch | 17.54 dB | ss_hot_low, least sample | 16.92 dB | at least 10 dB |
+| power, power_target | 10.25 mW | tt | 10.32 mW | at most 15 mW, at most 12 mW |
+| pd_current | 0.021 uA | ss_hot_low | 0.021 uA | at most 10 uA |
+| m1_current | 0.975 to 1.058 | ss_hot_low, ss_cold_low | 0.990 to 1.068 | 0.92 to 1.08 |
+| iip3_transistors | -8.03 dBm | ss_cold_low | -9.16 dBm | at least -10 dBm |
+| im3_slope | 2.57 | ff_cold_high | 2.84 | 2.5 to 3.5 |
+| iip3_mismatch | -10.35 dBm | ss_cold_low, least sample | -11.13 dBm | at least -10 dBm (pending) |
+
+The IIP3 at tt is -3.78 dBm. The gain rises because L2's 145 pH lead and the 20 fF of its wire move the cascode's peak from 5.5 to 5.2 GHz, and M1 draws 1.5 percent less for the 0.59 ohm of the Ls path, which the VB1 replica does not copy. signoff/elvon.toml carries that resistance in its lumped coil_ls too. With every coupling factor doubled, at either sign, the small-signal rows hold at every corner (`make coupling-sweep`, ELVON doubled coupling).
 
 ## 4 Sign-off
 
@@ -114,14 +144,14 @@ The project needs `signoff`, the sign-off command installed on the design machin
 
 Every row of signoff/elvon.toml and signoff/elvon_coils.toml runs on the extracted core. The model bench of signoff/elvon.toml fits the Verilog-A model at each corner from block runs on the four blocks' own extractions with the core's wire capacitances, builds it with OpenVAF and compares it with the extracted core on the lumped coils. The planted fault coupling_cap_tenth (XCC drawn at a tenth of its side, in the schematic and the layout script) must fail the model's own least-gain row, and the planted one-turn short of L1 must fail LVS.
 
-The test command runs pytest, builds the layouts and the coils' own netlists, runs the coil check, then runs `signoff run` on each configuration in signoff/ (elvon.toml, elvon_coils.toml, elvon_core.toml, the four blocks and the three coils), and prints the pending list:
+The test command builds the layouts, the coils' own netlists and the whole IP's include, runs pytest and the coil check, then runs `signoff run` on each configuration in signoff/ (elvon.toml, elvon_coils.toml, elvon_lna.toml, elvon_core.toml, the four blocks and the three coils), and prints the pending list:
 
     make test
 
 The main sign-off job alone, and the other targets:
 
     make signoff           signoff run signoff/elvon.toml
-    make layout            build/gds/{cell}.gds from layout/, and build/extracted_own/coil_*.spice
+    make layout            build/gds/{cell}.gds from layout/, build/extracted_own/*.spice, and build/layout/elvon_lna_coils*.spice with the whole IP's wires and coupling
     make layout-figures    doc/figures/layout_{cell}.png
     make coils             cells/coils.spice lumped values and doc/coils.rst from the coil model
     make coil-check        each coil's model capacitance against Magic's and its bench on its own netlist
@@ -130,6 +160,7 @@ The main sign-off job alone, and the other targets:
     make inductor-sweep    doc/inductors.rst, the drawn coils' inductance and capacitance moved, outside CI
     make datasheet         the generated tables of doc/datasheet.rst, after figures and model-sweeps
     make crossings         doc/crossings.rst, outside CI
+    make coupling-sweep    doc/coupling.rst, the small-signal rows with the coils' coupling doubled at either sign, outside CI
 
 `make test` makes its own Python environment in build/venv from requirements.txt (numpy, scipy, matplotlib, scikit-rf and spicelib, with pytest). `.ci/run` installs what it needs and calls `make test`.
 
