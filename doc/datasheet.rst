@@ -19,7 +19,7 @@ The drawn core (elvon_core) holds the four blocks and the wires between them. Th
        150 fF                         [ lna_bias ] <-- PD
                       '--------------------- elvon_core ----------------------'
 
-The top level elvon_lna (cells/elvon_lna.spice) is elvon_core with the three coils. Each configuration brings its own coils: lumped coils with a Q of 10 (cells/coils_lumped.spice) or the models of the drawn coils (cells/coils_drawn.spice), both from the geometry and values of cells/coils.spice. The Verilog-A model (model/elvon_lna.va, section 6) stands for the whole LNA between RFIN and RFOUT.
+The top level elvon_lna (cells/elvon_lna.spice) is elvon_core with the three coils. Each configuration brings its own coils: lumped coils with a Q of 10 (cells/coils_lumped.spice, with the drawn Ls path's resistance) or the models of the drawn coils with their wires and coupling as placed in the whole IP (the include that ``make layout`` writes from the whole GDS, section 8.2), both from the geometry and values of cells/coils.spice. The Verilog-A model (model/elvon_lna.va, section 6) stands for the whole LNA between RFIN and RFOUT.
 
 2 Pins
 ======
@@ -114,7 +114,7 @@ The four corners are tt (1.2 V, 27 C), ss_hot_low (ss, 1.08 V, 85 C, resistors, 
 
 Two configurations hold the rows, and both simulate elvon_core extracted from its layout. signoff/elvon.toml, whose specification limits are locked, attaches lumped coils with a Q of 10 at 4 GHz that carry the drawn coils' low-frequency inductance, DC resistance and oxide and substrate branches. signoff/elvon_coils.toml runs the same benches with the models of the drawn coils and holds every binding limit of the specification as a row of the project's own, with the noise figure at tt at most 4.0 dB.
 
-The table gives every row of both configurations, with the least, typical (tt) and greatest figure over the corners where the row runs. A row that both configurations hold is given from the one with the smaller margin to its limit, and the Coils column names it (worse). Where both give the same worst figure to the digits shown, the column reads both (equal) and the figures are the lumped coils'. A row held by one configuration alone is given from that one (only). Rows marked stretch gate nothing, and rows marked own are the project's. Row noise_figure_typical is a stretch row with the lumped coils and a binding row with the drawn coils. The Source column says which netlist made the figure: the extracted core with the coils of the configuration, or the Verilog-A model of section 6, fitted at each corner on signoff/elvon.toml. Every figure comes from the runs named below the table (``make figures`` and ``make model-sweeps``), and ``make datasheet`` writes the table.
+The table gives every row of both configurations, with the least, typical (tt) and greatest figure over the corners where the row runs. A row that both configurations hold is given from the one with the smaller margin to its limit, and the Coils column names it (worse). Where both give the same worst figure to the digits shown, the column reads both (equal) and the figures are the lumped coils'. A row held by one configuration alone is given from that one (only). Rows marked stretch gate nothing, and rows marked own are the project's. Row noise_figure_typical is a stretch row with the lumped coils and a binding row with the drawn coils. The Source column says which netlist made the figure: the extracted core with the coils of the configuration, or the Verilog-A model of section 6, fitted at each corner on signoff/elvon.toml. Every figure comes from the runs named below the table (``make figures`` and ``make model-sweeps``), and ``make datasheet`` writes the table. Those runs were made before the whole IP was drawn, so the drawn-coil figures of the table and of sections 4.1 and 5 are without the wires and the coupling. ``signoff run signoff/elvon_coils.toml`` on the present design, with them, gives a least gain of 17.51 dB, a ripple of at most 1.87 dB, a noise figure of 3.64 dB at tt and 4.86 dB at ss_hot_low, and an IIP3 of -3.78 dBm at tt and -8.03 dBm at ss_cold_low (ELVON design notes, section 31).
 
 .. include:: datasheet_rows.rst
 

@@ -170,12 +170,12 @@ The folders hold the following.
 
 | Path | Contents |
 |---|---|
-| cells/ | lna_cg, lna_cascode, lna_follower, lna_bias, the core elvon_core, the top elvon_lna, the coil model inductor2, the coils' geometry and lumped values (coils), the lumped coils (coils_lumped with inductor_q10), the drawn coils' models (coils_drawn), the coils' tolerance parameters (coil_nominal) and the coil cells coil_l1, coil_l2 and coil_ls |
+| cells/ | lna_cg, lna_cascode, lna_follower, lna_bias, the core elvon_core, the top elvon_lna, the coil model inductor2, the coils' geometry and lumped values (coils), the lumped coils (coils_lumped with inductor_q10), the drawn coils' models (coils_drawn), the coils' tolerance parameters (coil_nominal), the coil cells coil_l1, coil_l2 and coil_ls, and the whole IP's coils for its LVS (elvon_lna_coils) |
 | model/ | elvon_lna.va, the Verilog-A model for OpenVAF |
 | benches/ | ngspice decks: function, ac, noise, stability, startup, linearity and its short form for the mismatch samples, the block and core benches, the coil benches, headroom, and model/ with the model bench's decks |
-| layout/ | one KLayout script a block, one for the core and one a coil, and kit/ with their shared basics, the coil drawing, netlist and check scripts and the snapshot script |
+| layout/ | one KLayout script a block, one for the core, one a coil and one for the whole IP, and kit/ with their shared basics, the coil drawing, netlist and check scripts, the coupling script, the whole IP's include writer and the snapshot script |
 | elvon/ | measurement package (raw files, gain, S-parameters, K, noise figure, two-tone, coil values, model fit and bench, sweeps, crossing and datasheet tables, plots) |
-| signoff/ | elvon.toml, the locked elvon.limits.toml, elvon_coils.toml, the core's, one configuration a block and one a coil, and the pending list |
-| crossings/ | the crossing and coil sweep configurations that `make crossings` and `make inductor-sweep` run |
+| signoff/ | elvon.toml, the locked elvon.limits.toml, elvon_coils.toml, the whole IP's elvon_lna.toml, the core's, one configuration a block and one a coil, and the pending list |
+| crossings/ | the crossing, coil sweep and doubled-coupling configurations that `make crossings`, `make inductor-sweep` and `make coupling-sweep` run |
 | tests/ | pytest cases, their decks in tests/cases/ and the planted faults in tests/faults/ |
 | doc/ | datasheet, design review, design notes, coil record, crossings, inductor and model records, and figures |
