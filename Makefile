@@ -38,7 +38,7 @@ pytest: venv
 signoff: venv layout
 	signoff run $(MAIN)
 
-signoff-all: venv layout
+signoff-all: venv layout lna-netlist
 	@for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \
 	    signoff run $$config || exit $$?; \
@@ -48,7 +48,7 @@ pending:
 	@echo "== signoff/pending: open items"
 	@cat signoff/pending
 
-test: layout pytest coil-check lna-check signoff-all pending
+test: layout pytest coil-check lna-check lna-netlist signoff-all pending
 
 # ---------------------------------------------------------------------------
 # Datasheet curves
@@ -168,18 +168,28 @@ coil-check: venv layout
 
 # lna_include.py reads the whole GDS and writes, under build/layout, the
 # drawn coils' subcircuits with the wires from the core's pins and the K
-# lines of the coils as placed (signoff/elvon_coils.toml includes it), the
-# same with the coupling at twice its value and at twice with the other
-# sign, and the K lines of the whole IP's own netlist, which it writes to
-# build/extracted_own from Magic's core and the wires' R and C.
+# lines of the coils as placed (signoff/elvon_coils.toml includes it), and
+# the same with the coupling at twice its value and at twice with the
+# other sign. With --own it writes the whole IP's own netlist to
+# build/extracted_own from Magic's core and the wires' R and C, with its K
+# lines. That step extracts the core, which a planted block fault makes
+# fail, so it stays out of make layout, which the faults build.
 LNA_INCLUDE := build/layout/elvon_lna_coils.spice
+LNA_OWN     := build/extracted_own/elvon_lna.spice
 
 layout: $(LNA_INCLUDE)
 
 $(LNA_INCLUDE): build/gds/elvon_lna.gds layout/kit/lna_include.py layout/kit/coupling.py \
-                cells/coils_lumped.spice cells/coils.spice cells/inductor2.spice
-	signoff extract signoff/elvon_core.toml elvon_core
+                cells/coils.spice cells/inductor2.spice
 	$(PYTHON_EXE) layout/kit/lna_include.py build/gds/elvon_lna.gds build/layout
+
+.PHONY: lna-netlist
+
+lna-netlist: $(LNA_OWN)
+
+$(LNA_OWN): $(LNA_INCLUDE) build/gds/elvon_core.gds
+	signoff extract signoff/elvon_core.toml elvon_core
+	$(PYTHON_EXE) layout/kit/lna_include.py --own build/gds/elvon_lna.gds build/layout
 
 # The lumped coil_ls of signoff/elvon.toml carries the drawn Ls path's
 # resistance as ls_path_r (cells/coils_lumped.spice). lna-check stops when

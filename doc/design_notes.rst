@@ -1137,7 +1137,7 @@ layout/elvon_lna.py places elvon_core, the three coil cells and the wires betwee
 
 The kit's KLayout deck, which signoff runs on any cell that holds inductor2, extracted elvon_core alone first: MOS, the bent rsil and rppd and every cap_cmim came out with the schematic's sizes. On the whole GDS it matched 113 devices and 5 ports once the coils' substrate terminal was tied to VSS in the whole IP's schematic (cells/elvon_lna_coils.spice with a global VSS), because the deck joins the substrate under the coils' PWell block to the core's taps.
 
-Every wire to a coil is listed, shape by shape, in build/gds/elvon_lna.routes.json, which the layout script writes beside the GDS. layout/kit/lna_include.py checks that each listed box is drawn in the top cell, and takes R from the sheet resistance and the vias of the kit's ITF (11 and 18 mohm per square on TopMetal2 and TopMetal1, 88 on Metal2 to Metal5, 1.1 ohm per TopVia2, 2.2 per TopVia1, 9 per lower cut), C to the substrate from the coil model's area and fringe terms (a shape over a lower one of the same wire counted only beyond it), the overlap and sidewall capacitance between wires, and L from the bars' partial self-inductance and their mutual terms. It writes build/layout/elvon_lna_coils.spice, which signoff/elvon_coils.toml includes, and the whole IP's own netlist for signoff/elvon_lna.toml.
+Every wire to a coil is listed, shape by shape, in build/gds/elvon_lna.routes.json, which the layout script writes beside the GDS. layout/kit/lna_include.py checks that each listed box is drawn in the top cell, and takes R from the sheet resistance and the vias of the kit's ITF (11 and 18 mohm per square on TopMetal2 and TopMetal1, 88 on Metal2 to Metal5, 1.1 ohm per TopVia2, 2.2 per TopVia1, 9 per lower cut), C to the substrate from the coil model's area and fringe terms (a shape over a lower one of the same wire counted only beyond it), the overlap and sidewall capacitance between wires, and L from the bars' partial self-inductance and their mutual terms. It writes build/layout/elvon_lna_coils.spice, which signoff/elvon_coils.toml includes, and, as ``make lna-netlist``, the whole IP's own netlist for signoff/elvon_lna.toml. The own netlist first ran inside ``make layout``, and the first clean-clone CI failed on it: lna_cg's planted fault cg_source_open builds with ``make layout``, and the core's extraction that the own netlist needs refuses the faulted core, so the fault's build failed instead of its LVS. The own netlist is now a step of its own, which make test runs before the sign-off.
 
 The Ls path (lead and return) has 0.586 ohm at 27 C, mostly the 12 um TopMetal2 lanes and 24 um of Metal5 from the core's VSS strap. Drawing it under 0.1 ohm would need lanes some 70 um wide, so the path is carried instead: in the include, and in the lumped coil_ls of cells/coils_lumped.spice as RPATH (ls_path_r = 0.587 ohm, 3800 ppm/K), and make lna-check, which make test runs, stops when the drawn path moves more than 5 percent from that value. The VB1 replica does not copy it, and M1 runs 1.5 percent under 64 times the replica's current for it. Row m1_current holds in both configurations (0.975 to 1.058 with the lumped coils, ac bench at the four corners).
 

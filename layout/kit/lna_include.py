@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 # $PYTHON_EXE layout/kit/lna_include.py build/gds/elvon_lna.gds build/layout
+# $PYTHON_EXE layout/kit/lna_include.py --own build/gds/elvon_lna.gds build/layout
 # $PYTHON_EXE layout/kit/lna_include.py --check-lumped build/layout
 
 import json
@@ -396,7 +397,7 @@ def write(target, lines):
     print(f"wrote {target.relative_to(ROOT) if target.is_relative_to(ROOT) else target}")
 
 
-def main(gds, folder):
+def main(gds, folder, whole=False):
     gds, folder = pathlib.Path(gds), pathlib.Path(folder)
     routes = read_routes(gds, drawn_boxes(gds))
     for name, route in routes.items():
@@ -425,9 +426,13 @@ def main(gds, folder):
         lines += coupling_lines(mutual, lmain, "xl.", scale)
         write(folder / f"elvon_lna_coils{suffix}.spice", lines)
 
-    write(ROOT / "build" / "extracted_own" / f"{TOP}.spice", own_netlist(routes, between, gds))
-    write(folder / f"{TOP}_own_coupling.spice", head[:1] + ["* K lines for the own netlist of the whole IP"]
-          + coupling_lines(mutual, lmain, ""))
+    # The own netlist needs Magic's core, which a faulted core cannot give,
+    # so it is a step of its own after make layout.
+    if whole:
+        write(ROOT / "build" / "extracted_own" / f"{TOP}.spice", own_netlist(routes, between, gds))
+        write(folder / f"{TOP}_own_coupling.spice", head[:1] + ["* K lines for the own netlist of the whole IP"]
+              + coupling_lines(mutual, lmain, ""))
+        return
 
     # summary for the record
     print("route      net    R (mohm)   L (pH)   C (fF)")
@@ -461,11 +466,13 @@ def check_lumped(folder):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        sys.exit("usage: lna_include.py GDS FOLDER, or lna_include.py --check-lumped FOLDER")
+    if len(sys.argv) not in (3, 4):
+        sys.exit("usage: lna_include.py [--own] GDS FOLDER, or lna_include.py --check-lumped FOLDER")
     try:
         if sys.argv[1] == "--check-lumped":
             check_lumped(sys.argv[2])
+        elif sys.argv[1] == "--own":
+            main(*sys.argv[2:], whole=True)
         else:
             main(*sys.argv[1:])
     except (IncludeError, coupling.CouplingError) as error:

@@ -151,7 +151,8 @@ The test command builds the layouts, the coils' own netlists and the whole IP's 
 The main sign-off job alone, and the other targets:
 
     make signoff           signoff run signoff/elvon.toml
-    make layout            build/gds/{cell}.gds from layout/, build/extracted_own/*.spice, and build/layout/elvon_lna_coils*.spice with the whole IP's wires and coupling
+    make layout            build/gds/{cell}.gds from layout/, build/extracted_own/coil_*.spice, and build/layout/elvon_lna_coils*.spice with the whole IP's wires and coupling
+    make lna-netlist       build/extracted_own/elvon_lna.spice, the whole IP's own netlist, from Magic's core
     make layout-figures    doc/figures/layout_{cell}.png
     make coils             cells/coils.spice lumped values and doc/coils.rst from the coil model
     make coil-check        each coil's model capacitance against Magic's and its bench on its own netlist
