@@ -48,7 +48,7 @@ pending:
 	@echo "== signoff/pending: open items"
 	@cat signoff/pending
 
-test: layout pytest coil-check lna-check lna-netlist signoff-all pending
+test: layout antenna pytest coil-check lna-check lna-netlist signoff-all pending
 
 # ---------------------------------------------------------------------------
 # Datasheet curves
@@ -198,6 +198,37 @@ $(LNA_OWN): $(LNA_INCLUDE) build/gds/elvon_core.gds
 
 lna-check: layout
 	$(PYTHON_EXE) layout/kit/lna_include.py --check-lumped build/layout
+
+# ---------------------------------------------------------------------------
+# Antenna rules
+# ---------------------------------------------------------------------------
+
+# signoff runs no antenna rules, so antenna runs the kit's antenna deck on
+# every drawn GDS, one thread each, and stops on any violation or on a run
+# that it cannot read. The check must then catch the planted dummy gate:
+# lna_bias is patched and rebuilt with the core in a copy under build/,
+# from the blocks already built, and exit 1 (violations found) is required.
+ANTENNA_CHECK := $(PYTHON_EXE) layout/kit/antenna_check.py
+ANTENNA_FAULT := tests/faults/antenna_dummy_gate.patch
+ANTENNA_COPY  := $(CURDIR)/build/antenna_fault
+
+.PHONY: antenna
+
+antenna: layout
+	$(ANTENNA_CHECK) $(GDS)
+	rm -rf $(ANTENNA_COPY) && mkdir -p $(ANTENNA_COPY)/build
+	cp -r layout cells $(ANTENNA_COPY)/
+	cp -r build/gds $(ANTENNA_COPY)/build/
+	patch -d $(ANTENNA_COPY) -p1 --batch --quiet < $(ANTENNA_FAULT)
+	cd $(ANTENNA_COPY) && for cell in lna_bias elvon_core; do \
+	    $(KLAYOUT) layout/$$cell.py || exit $$?; \
+	done
+	@status=0; $(ANTENNA_CHECK) --run-dir $(ANTENNA_COPY)/antenna \
+	    $(ANTENNA_COPY)/build/gds/elvon_core.gds || status=$$?; \
+	if [ $$status -ne 1 ]; then \
+	    echo "antenna: $(ANTENNA_FAULT) not caught (exit $$status)"; exit 1; \
+	fi; \
+	echo "antenna: $(ANTENNA_FAULT) caught"
 
 # ---------------------------------------------------------------------------
 # Coil values

@@ -24,6 +24,8 @@ TRACK_Y     = 4.4       # lowest channel track
 TRACK_PITCH = 0.6
 
 TIE_X       = 1.5       # VSS from the NMOS rail to its track
+TAP_SIDE    = 0.6       # a dummy's own substrate tap
+ISLAND_Y    = 0.62      # bottom of the Metal1 from that tap to the gate
 STRAP_X     = 0.35      # VSS on Metal5 up to the upper capacitors
 
 RES_GAP     = 2.0       # from the core to the resistors
@@ -63,7 +65,7 @@ PMOS_ROW = [
 ]
 
 # XMN1 sits between two pairs of XMN2, so the pair shares one centroid.
-DUMMY_N = ("dummy", 2.0, 0.5, "VSS", "VSS", "VSS")
+DUMMY_N = ("dummy", 2.0, 0.5, "VSS", "SUB", "VSS")
 NMOS_ROW = [
     ("XMS1",  1.0,  0.5,  "PG",  "SU",  "VSS"),
     ("XMS3",  2.0,  0.5,  "SU",  "NG",  "VSS"),
@@ -144,6 +146,7 @@ kit.enough(1, FEED_MA, what="RV and R2 feed via")
 layout, top = kit.new_layout("lna_bias")
 track_y = {net: TRACK_Y + TRACK_PITCH * i for i, net in enumerate(TRACKS)}
 stubs = []      # (net, x, y, layer) from a terminal to its track
+own_taps = []   # x of each gate on a substrate tap of its own
 
 
 def via(name, x, y):
@@ -204,9 +207,11 @@ def transistor(kind, w, l, x0, drain, gate, source):
             box("Metal1", x - 0.105, via_y - 0.145, x + 0.105, via_y + 0.145)
             terminal(net, x, via_y)
 
-    if gate == rail:
+    if gate in (rail, "SUB"):
         box("GatPoly", gate_x - 0.15, -0.50, gate_x + 0.15, -0.18)
         box("Cont", gate_x - 0.08, -0.42, gate_x + 0.08, -0.26)
+        if gate == "SUB":
+            own_taps.append(x0 + gate_x)
         return l + 0.68
 
     # Below 0.5 um the gate is too close to its strips for three stubs, so
@@ -243,8 +248,32 @@ pmos_end = row("pmos", PMOS_ROW)
 core_end = max(nmos_end, pmos_end) + 0.6
 
 # VSS: substrate taps under the NMOS row
-kit.place(top, "ptap1", {"w": f"{core_end:.2f}u", "l": "1u"}, 0.0, NMOS_Y - 1.65)
-kit.rect(top, "Metal1", 0.0, 0.0, core_end, NMOS_Y - 0.21)
+# Each NMOS dummy's gate (SUB) is tied to a tap of its own by a short Metal1
+# island that the rail runs around. On the rail, the two gates shared the
+# plates' Metal5 and, in the whole IP, Ls's return, some 26,800 times their
+# area against the kit's antenna limit of 20,000 with a diode.
+tap_y = NMOS_Y - 1.65
+rail_top = NMOS_Y - 0.21
+neck_top = ISLAND_Y - 0.18
+kit.within(RAIL_MA, neck_top, "rail under the dummies' taps")
+
+left = 0.0
+for x in own_taps + [None]:
+    right = core_end if x is None else x - TAP_SIDE / 2 - 0.21
+    kit.place(top, "ptap1", {"w": f"{right - left:.2f}u", "l": "1u"}, left, tap_y)
+    if x is not None:
+        kit.place(top, "ptap1", {"w": f"{TAP_SIDE:g}u", "l": f"{TAP_SIDE:g}u"},
+                  x - TAP_SIDE / 2, tap_y + 1.0 - TAP_SIDE)
+        kit.rect(top, "Metal1", x - 0.15, ISLAND_Y, x + 0.15, NMOS_Y - 0.18)
+        left = x + TAP_SIDE / 2 + 0.21
+
+# one implant over all taps, as the gaps between them are under pSD.b
+kit.rect(top, "pSD", -0.03, tap_y - 0.03, core_end + 0.03, tap_y + 1.03)
+
+kit.rect(top, "Metal1", 0.0, 0.0, core_end, neck_top)
+edges = [0.0] + [x + side * (0.15 + 0.18) for x in own_taps for side in (-1, 1)] + [core_end]
+for x1, x2 in zip(edges[::2], edges[1::2]):
+    kit.rect(top, "Metal1", x1, neck_top, x2, rail_top)
 
 # VDD: well taps over the PMOS row, in one well
 well_left = ROW_X - 0.6

@@ -209,8 +209,17 @@ for x, plate_x in ((RING_LEFT + 0.5, LEFT_X + BIG), (RING_RIGHT - 0.5, RIGHT_X))
              max(x, plate_x) + 0.35, corner_y + vss_w / 2)
 
 # G3 feed
+# It stops a TopMetal1 space short of the VB3 plate and reaches it over a
+# TopMetal2 bridge. Joined on TopMetal1, the plates gave the M3 gates 275
+# times their area with no diode until the bias line arrives on TopMetal2,
+# against the kit's antenna limit of 200.
+plate_left = RIGHT_X + 0.51
+bridge = (plate_left - 1.64 - 0.95, plate_left + 0.95)
 stack(STACK_RIGHT, G3_Y, "Metal1", "TopMetal1")
-kit.rect(top, "TopMetal1", STACK_RIGHT - 0.82, G3_Y - 0.82, RIGHT_X + 0.8, G3_Y + 0.82)
+kit.rect(top, "TopMetal1", STACK_RIGHT - 0.82, G3_Y - 0.82, bridge[0] + 0.95, G3_Y + 0.82)
+for x in bridge:
+    kit.place(top, "via_stack", {"b_layer": "TopMetal1", "t_layer": "TopMetal2"}, x, G3_Y)
+kit.rect(top, "TopMetal2", bridge[0] - 1.0, G3_Y - 1.0, bridge[1] + 1.0, G3_Y + 1.0)
 
 # ---------------------------------------------------------------------------
 # Drain: R2 above the ring, the D3 landing beside it

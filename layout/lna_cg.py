@@ -156,7 +156,18 @@ for x in stack_xs:
                                  "vn_columns": 2, "vn_rows": 2}, x, -0.75)
     kit.rect(top, "Metal5", x - 0.35, VB1_VIA_Y - 0.31, x + 0.35, -0.75)
     kit.rect(top, "TopVia1", x - 0.21, VB1_VIA_Y - 0.21, x + 0.21, VB1_VIA_Y + 0.21)
-kit.rect(top, "TopMetal1", stack_xs[0] - 0.82, CAP_TOP - 3.0, stack_xs[-1] + 0.82, VB1_TOP)
+
+# The gate's TopMetal1 stops a space short of the VB1 cross and reaches it
+# over a TopMetal2 bridge. Joined on TopMetal1, the plates gave the gate
+# 1,006 times its area with no diode until the bias line arrives on
+# TopMetal2, against the kit's antenna limit of 200.
+cross_top = CAP_TOP - 0.45
+gate_bottom = cross_top + 1.64
+kit.rect(top, "TopMetal1", stack_xs[0] - 0.82, gate_bottom, stack_xs[-1] + 0.82, VB1_TOP)
+bridge = (gate_bottom + 0.95, cross_top - 0.95)
+for y in bridge:
+    kit.place(top, "via_stack", {"b_layer": "TopMetal1", "t_layer": "TopMetal2"}, DEVICE_W / 2, y)
+kit.rect(top, "TopMetal2", DEVICE_W / 2 - 1.0, bridge[1] - 1.0, DEVICE_W / 2 + 1.0, bridge[0] + 1.0)
 
 # ---------------------------------------------------------------------------
 # Ring to the bottom plates
@@ -186,7 +197,7 @@ kit.pin(top, "TopMetal1", "IN", -4.5, IN_Y - IN_BAR / 2, -3.5, IN_Y + IN_BAR / 2
 kit.pin(top, "Metal2", "D1", R1_X, RING_TOP + 0.2, R1_X + 10.0, RING_TOP + 0.9)
 kit.pin(top, "Metal1", "LD1", R1_X + 0.02, R1_Y + 2.63, R1_X + 9.98, R1_Y + 2.93)
 kit.pin(top, "Metal1", "VSS", RING_LEFT + 3.0, RING_BOTTOM, RING_RIGHT - 3.0, RING_BOTTOM + RING)
-kit.pin(top, "TopMetal1", "VB1", stack_xs[0] - 0.82, CAP_TOP - 0.45, stack_xs[-1] + 0.82, RING_BOTTOM)
+kit.pin(top, "TopMetal1", "VB1", stack_xs[0] - 0.82, gate_bottom, stack_xs[-1] + 0.82, RING_BOTTOM)
 kit.pin(top, "TopMetal1", "VDD", vdd_x - 2.5, cross_y - 2.5, vdd_x + 2.5, cross_y + 2.5)
 
 print(f"IN: {len(in_xs)} stacks of {in_stack_ma:.2f} mA at most, source bus {in_bus_ma:.2f} mA; "
