@@ -192,8 +192,9 @@ $(LNA_OWN): $(LNA_INCLUDE) build/gds/elvon_core.gds
 	$(PYTHON_EXE) layout/kit/lna_include.py --own build/gds/elvon_lna.gds build/layout
 
 # The lumped coil_ls of signoff/elvon.toml carries the drawn Ls path's
-# resistance as ls_path_r (cells/coils_lumped.spice). lna-check stops when
-# the drawn path has moved more than 5 percent from it.
+# resistance as ls_path_r, and its coil_l2 the drawn LD2 lead's R and L
+# (cells/coils_lumped.spice). lna-check stops when a drawn wire has moved
+# more than 5 percent from them.
 .PHONY: lna-check
 
 lna-check: layout

@@ -19,7 +19,10 @@ RS    0    port 50
 CBLK  port rfin 10n
 CPAD  rfin 0    150f
 
-XDUT  vdd 0 rfin rfout pd elvon_lna
+XDUT  vdd 0 rfin rfpin pd elvon_lna
+
+* RFOUT wire from the IP's pin to the mixer input, as the configuration has it
+XOUTW rfpin rfout rfout_wire
 
 * mixer input
 XCL   rfout 0   cap_cmim w=10u l=10u

@@ -19,7 +19,10 @@ CPAD  rfin 0    150f
 VP2   p2   0 dc 0 ac 1 portnum 2 z0 50
 CB2   p2   rfout 10n
 
-XDUT  vdd 0 rfin rfout pd elvon_lna
+XDUT  vdd 0 rfin rfpin pd elvon_lna
+
+* RFOUT wire from the IP's pin to the mixer input, as the configuration has it
+XOUTW rfpin rfout rfout_wire
 
 * mixer input, inside the two-port
 XCL   rfout 0   cap_cmim w=10u l=10u

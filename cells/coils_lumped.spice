@@ -11,6 +11,12 @@
 * stops when the drawn path is more than 5 percent off this value.
 .param ls_path_r = 0.587
 
+* L2's lead: the wire from the core's LD2 pin to L2 as drawn in the whole
+* IP, which lowers the cascode's peak by some 4 percent. make layout stops
+* when the drawn lead is more than 5 percent off these values.
+.param l2_lead_r = 1.86
+.param l2_lead_l = 0.313n
+
 .subckt coil_ls RFIN VSS
 RPATH RFIN LSP  {ls_path_r}  tc1=3.8e-3
 XL    LSP  VSS  inductor_q10 l={ls_l * lscale} rdc={ls_rdc} q={lq}
@@ -23,6 +29,15 @@ XL    VDD LD1   inductor_q10 l={l1_l * lscale} rdc={l1_rdc} q={lq}
 .ends coil_l1
 
 .subckt coil_l2 VDD LD2
-XL    VDD LD2   inductor_q10 l={l2_l * lscale} rdc={l2_rdc} q={lq}
+RLEAD LD2 LEADM {l2_lead_r}  tc1=3.8e-3
+LLEAD LEADM LEADE {l2_lead_l}
+XL    VDD LEADE  inductor_q10 l={l2_l * lscale} rdc={l2_rdc} q={lq}
 +     cox={l2_cox * cscale} rsub={l2_rsub} csub={l2_csub * cscale} cacross={l2_cacross * cscale}
 .ends coil_l2
+
+* RFOUT wire between the IP's pin and the mixer input
+* None is drawn with the lumped coils, so the pin meets the mixer input
+* through a milliohm, which stands for a joint.
+.subckt rfout_wire RFOUT LOAD
+RJOIN RFOUT LOAD 1m
+.ends rfout_wire

@@ -12,4 +12,10 @@ XCAS  VDD VSS D1 D3 LD2 VB2 VB3        lna_cascode
 XFOL  VDD VSS D3 RFOUT VB4 VG4         lna_follower
 XBIAS VDD VSS PD VB1 VB2 VB3 VB4 VG4   lna_bias
 
+* damped die decoupling, 40 pF behind 1.5 ohm
+* Drawn over the follower and the bias block, where L1's and L2's cold
+* ends and the VDD trunk meet it, so each stage's signal current closes on
+* the die and not through the package's bonds.
+XDEC  VDD VSS                          lna_decap
+
 .ends elvon_core

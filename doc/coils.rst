@@ -46,12 +46,12 @@ The table gives each coil's drawn geometry (d is the inner diameter across flats
    * - L2
      - VDD to LD2
      - 4, 2.1
-     - 130, 174.6
+     - 120, 164.6
      - 4
-     - 4.490
-     - 8.22
-     - 17.56
-     - 25255
+     - 4.093
+     - 7.86
+     - 18.94
+     - 22445
 
 2 Inductance and Q across frequency
 ===================================
@@ -108,22 +108,22 @@ The effective inductance Im(Z)/omega (nH) and Q = Im(Z)/Re(Z) at 1 2 3.1 4 5 7 1
      - -2.6
    * - L2
      - L (nH)
-     - 4.36
-     - 4.37
-     - 4.43
-     - 4.51
-     - 4.64
-     - 5.05
-     - 6.24
+     - 3.97
+     - 3.97
+     - 4.01
+     - 4.08
+     - 4.18
+     - 4.48
+     - 5.33
    * -
      - Q
-     - 3.1
-     - 5.6
-     - 7.7
-     - 8.8
-     - 9.6
-     - 9.9
-     - 8.2
+     - 2.9
+     - 5.4
+     - 7.5
+     - 8.7
+     - 9.7
+     - 10.4
+     - 9.2
 
 3 Shunt branches
 ================
@@ -148,6 +148,6 @@ carry these values.
      - 2258, 23.3
      - 8.4
    * - L2
-     - 35.3
-     - 2788, 18.9
-     - 7.0
+     - 33.1
+     - 2958, 17.8
+     - 6.7

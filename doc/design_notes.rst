@@ -1221,3 +1221,58 @@ With the wires and the coupling, and the wires alone, the gain at tt rises by 0.
 With the drawn coils the IIP3 target of -8 dBm at every corner is now met. The linearity bench without the K lines gives the same figures at tt (-3.76 dBm), so the gain is in the wires, whose Ls path adds 0.59 ohm of degeneration to M1 and whose L2 lead moves the cascode's peak. With the lumped coils, whose coil_ls carries the Ls path's resistance but no lead inductance, the IIP3 at ss_cold_low is -8.37 dBm (linearity bench at the four corners), so the target stays pending for that configuration. The noise figure target stays missed in both.
 
 No retune was made. The stage-2 peak at 5.2 GHz keeps the ripple under 1.9 dB at every corner, and the gain rose, so the tanks were left as they are.
+
+
+32 In the package
+=================
+
+The benches of sections 1 to 31 hold VDD and VSS on ideal sources. With the die's ground reached from the board through a bond, the input's return and every stage's signal current shared that ground, and a bond of 0.2 nH with VDD stiff made ELVON oscillate near 3.95 GHz (review of the whole IP as drawn, H1). The package benches now put a bond of L in series with 0.1 ohm on VDD and on VSS between the board and the die (benches/package.spice), after the IP's own trunks from each pin to its farthest stage, which ``make layout`` measures from the drawn metal and writes into the include. The deck's node 0 is the die's tapped ground, and the 50 ohm source and the supply sit on the board's ground. With the trunks estimated at 0.1 nH each, the design before this work gave a least K of -0.01 over the grid at tt, and 33 of its 36 points under 1 (schematic, drawn coils with their wires, held-out runs outside the project's benches).
+
+Probe runs of the same kind, with one stage's supply at a time made ideal and local, showed which loops the bonds close. With L1's cold end on a local supply the least K over the grid rose to 1.51, with the core's VDD (the follower and the bias) on it to 8.31, and with L2's alone it stayed at -0.35. The follower's drain current, which reaches the mixer input on the die's ground, and stage 1's tank current return to the board through both bonds and lift the die's ground under the common-gate input.
+
+Two levers were tried. The first split the grounds: Ls's return and M1's gate decoupling on a second, metal-only ground pin (VSSIN), the stages on VSS. It made the least K worse, -0.18 at tt alone, -2.77 with 100 pF of die decoupling behind 0.5 ohm between VDD and VSS, -0.80 behind 2 ohm, and 0.42 with lna_cg's own VDD decoupling moved onto VSSIN, because every stage shares one VDD and stage 1's signal current then had to cross both ground bonds to reach its source. The second, die decoupling with a series loss on one ground, held the whole grid: 100 pF behind 0.5 ohm gave a least K of 5.5 at tt and 4.4 at ff_cold_high. The grounds stay one net, and no pin is added.
+
+The decoupling was sized on the same schematic runs with the trunks at 0.1 nH on VDD and 0.2 nH on VSS. The least K always fell at the stiffest VDD and 0.3 nH on VSS, where the bond and the capacitor resonate near 0.8 GHz. At ff_cold_high it was 1.53 with 30 pF, 2.14 with 40 pF and 2.79 with 50 pF behind 1 ohm, and with 50 pF it rose from 1.54 behind 0.3 ohm to 3.08 behind 1.2 ohm and then fell, to 2.03 behind 2.5 ohm. 40 pF behind 1.5 ohm gave 2.26 to 5.56 at the four corners with the rsil's resistance at each corner's temperature, and it fits over the core. An inductance in series with the capacitor, as a distant decap would have, undid it: 0.1 nH gave 1.52 at ff_cold_high and 0.2 nH 0.16. lna_decap (ten units of 4.0 pF, each behind its own rsil of 15 ohm) is therefore drawn on top of the core, over the follower and the bias block, with its VDD rails at both edges. L1's cold end comes onto the lower rail's left end and L2's onto the upper rail, the IP's VDD pin sits at the lower rail's right end, and the core's VDD trunk and VSS plates tie into the rails from below.
+
+On the extracted core with the include's trunks (0.64 ohm and 139 pH on VDD, 1.59 ohm and 252 pH on VSS), the least K over the grid is 3.21 at ff_cold_high and 4.85 to 9.64 at the other corners, always at the stiffest VDD with 0.3 nH on VSS, and |delta| is at most 0.29 (``signoff sim signoff/elvon_coils.toml package_stability --samples 0``). The kicks into D1 decay with time constants of 0.12 to 0.14 ns at every extreme and at the least K, with the twin's floor 72 to 79 dB under the first peak (package_kick). In the nominal package the least gain is 17.20 dB, the ripple at most 2.10 dB, S11 at most -13.47 dB and the noise figure at most 4.87 dB (package_ac). The series loss turned out not to be what K rests on: with every rsil shorted the least K at ff_cold_high is 3.10 against 3.21, because the trunks' own resistance damps the bond loop. With the units drawn at a tenth of their length (4 pF) it falls to 0.17 at ff_cold_high and under 1 at two corners, so the planted fault decap_tenth of signoff/elvon_coils.toml removes the capacitance, and the fault decap_loss_out, which shorts the rsil, is caught by the block's own ESR row in signoff/lna_decap.toml.
+
+
+33 RFOUT wire and L2 retuned for the decap
+==========================================
+
+The decap on top of the core moved L2 up by 172 um, and its lead (the LD2 wire up the channel and over to the coil) grew from 145 to 313 pH, which moved the cascode's peak from 5.2 to 5.0 GHz. The RFOUT wire, up the channel and over the top of the decap to the right edge, was 423 um long, and the include first carried it as a stub on RFOUT with the mixer input at the core's pin. With the mixer input at the wire's far end, where it is joined, the ripple at ff_cold_high was 2.79 dB against 2.54 dB with the stub, against row ripple_target's 2.5 dB (ac bench, extracted core, drawn coils).
+
+The RFOUT wire now crosses the core to the right edge in the gap between the bias block and the decap, on TopMetal2 with a TopMetal1 bridge under the decap's VDD tie, 247 um long (3.0 ohm, 241 pH, 24.7 fF), and every bench that holds the whole IP places it between the IP's pin and the mixer input (XOUTW, rfout_wire). The lumped and drawn-coil configurations without the whole IP's include join the two through 1 mohm. The ripple at ff_cold_high fell to 2.61 dB. L2's inner diameter then went from 130 to 120 um, 4.49 to 4.09 nH at low frequency, which gives 2.25 dB (124 um gave 2.40 dB and 118 um 2.16 dB, ac bench at the four corners). The lumped configuration's IIP3 at tt fell to -5.13 dBm with the shorter L2, under the -5 dBm of row iip3_target_typical, because its coil_l2 carried no lead, so the lumped coil_l2 now carries the drawn LD2 lead (1.86 ohm, 0.313 nH) and gives -4.61 dBm. ``make lna-check`` holds both lumped wires, the Ls path and the L2 lead, to 5 percent of the drawn ones.
+
+
+34 Layout and flow failures of the package work
+===============================================
+
+- The decap's VDD tie to the core's trunk sat 1.5 um from the VB2 line on TopMetal2, against TM2.b's 2.0 um, and the RFOUT wire's TopVia2 cuts had less than TV2.d's 0.5 um of TopMetal2 around them. Both were moved (signoff run --only drc of elvon_core and elvon_lna).
+- The include writer's first VDD trunk listed the IP's pin and the decap's rail as two runs over the same metal. Their filaments coincide, and the Neumann integral split without end until the process was killed at 24 GB. trunk_figures now refuses two runs of one metal that overlap.
+- ngspice's ``set`` took the least K's bond (0.3n) as a number and named the kick's files 3E-10, which the post could not match to its grid. The deck quotes the value.
+- The kit's antenna deck found, beside the two NMOS dummies of lna_bias of the review's H6, every gate of M1 in lna_cg and of M3 in the cascode on their blocks' own runs: their gates reached the TopMetal1 of the decoupling plates while the diode on VB1 and VB3 (the drains of lna_bias's clamps) joined them only through the core's TopMetal2 lines. Each dummy gate of lna_bias now goes to its own substrate tap through Metal1, and each gate's TopMetal1 of lna_cg and lna_cascode stops short of its plate and joins it on a TopMetal2 bridge. ``make antenna`` runs the kit's antenna deck on every drawn GDS, one thread, and its planted dummy gate on the VSS rail must fail it.
+
+
+35 Run times of the package benches
+===================================
+
+The CPU time of each package bench at tt, on one core, is given below (``/usr/bin/time signoff sim signoff/elvon_coils.toml BENCH --corner tt --samples 0``, extracted core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs in one deck
+     - CPU time at tt
+   * - package_ac
+     - ac and noise in the nominal package
+     - 7.4 s
+   * - package_stability
+     - 12 S-parameter runs, the whole grid
+     - 19.9 s
+   * - package_kick
+     - the grid's 12 S-parameter runs, then 5 kicks and 5 twins of 12 ns, trap at 4 ps
+     - 244 s
+
+Each runs at the four corners in ``signoff run``, and the fault decap_tenth reruns package_stability at every corner.

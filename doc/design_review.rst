@@ -349,3 +349,74 @@ The design on drawn coils was measured outside the project at eleven corners, an
      - serious
      - The linearity bench runs at -40 and -30 dBm a tone, the IIP3 rows take the lower intercept, row im3_slope holds the slope to 2.5 to 3.5 dB per dB, and the model's cubic is fitted over both levels. The row caught exactly this case at ff_cold_high, where M2 sat on its null (design notes, section 27).
      - Row im3_slope at every corner in both configurations, tests/test_linearity.py, row model_iip3.
+
+
+8 Review of the whole IP as drawn and of the plan for the package
+=================================================================
+
+The drawn whole IP was measured outside the project with bond wires on its supply and ground, and the plan for the package was read against the built design. The table gives each finding with its failing case, its severity, the fix and what covers it. Figures in the last two columns come from the runs named in the ELVON design notes, sections 32 to 35.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1 oscillation on a ground bond of 0.2 nH
+     - With the die's ground behind 0.2 nH and 0.1 ohm and VDD stiff, a 50 fC kick into D1 grows into 0.48 to 1.13 V peak to peak near 3.95 GHz at RFOUT. K is 0.46 at 0.1 nH of ground bond.
+     - serious
+     - The package frame of the benches, and lna_decap (40 pF behind 1.5 ohm) drawn on the core where L1's and L2's cold ends, the follower and the VDD pin meet it. A second input ground was tried and made K worse, so the ground stays one net (design notes, section 32).
+     - Rows package_k (least K 3.21 at ff_cold_high), package_delta and package_kick (0.14 ns at most) of signoff/elvon_coils.toml at every corner, and the planted fault decap_tenth, which row package_k catches.
+   * - H2 the supply bond in series with the tanks
+     - With 1 nH on VDD and on ground, the in-band S21 spans 8.7 to 12.3 dB and S11 rises to -6.5 dB, because 6.1 pF of die decoupling is 6.5 ohm at 4 GHz.
+     - serious
+     - lna_decap holds the supply on the die, at 2 ohm or less in band, so L1 and L2 return on it.
+     - Rows package_gain (17.20 dB), package_ripple (2.10 dB), package_s11 (-13.47 dB) and package_noise_figure (4.87 dB) in the nominal package, at every corner.
+   * - H3 the datasheet and README describe an earlier design
+     - The README's results and corner tables and the datasheet's generated tables predate the whole IP, and one table holds a placeholder.
+     - moderate
+     - Open. The hand-written sections on the package, the pins and the layout are current. The generated tables are regenerated on the design that this work leaves, by the next work.
+     - Not yet covered.
+   * - H4 the RFOUT wire in no run
+     - Some 300 um of 3 um TopMetal2 from the core's RFOUT pin to the IP's edge, 25 to 35 fF onto the mixer input, was in no run.
+     - moderate
+     - The wire is redrawn across the core, 247 um of 4 um TopMetal2 (3.0 ohm, 241 pH, 24.7 fF), and the include carries it between the IP's pin and the mixer input (rfout_wire, XOUTW in every bench of the whole IP). A first model as a stub on RFOUT read the ripple 0.25 dB low (design notes, section 33).
+     - tests/test_include.py (the include holds rfout_wire), every row of signoff/elvon_coils.toml.
+   * - H5 stage replicas sized for ratio, not matching
+     - The VB1 and VB2 replicas have some 10 and 9 mV of sigma VT, and the supply current spreads by 7.2 percent over the mismatch samples.
+     - serious for the mismatch rows
+     - Open, for the next work.
+     - Not yet covered. Row iip3_mismatch stands in signoff/pending.
+   * - H6 the whole IP fails the kit's antenna rules
+     - Ant.e_TopMetal2 on the two NMOS dummies of lna_bias (26,800 times the gate area against 20,000), and on their blocks' own runs every gate of M1 and of the cascode's M3.
+     - serious for tape-out
+     - Each dummy gate on its own substrate tap, and the gates of lna_cg and lna_cascode joined to their decoupling plates on TopMetal2 bridges (design notes, section 34).
+     - ``make antenna`` in make test: the kit's antenna deck on every drawn GDS, one thread, failing on any violation or a run that does not finish, with the planted patch antenna_dummy_gate, which it must catch.
+   * - J1 a split ground and one substrate
+     - A second ground pin with taps joins VSS through the substrate, and capacitance-only extraction makes each core net one node, so a bond of 0 is not a stiff ground.
+     - serious
+     - No second ground is drawn. The grid's 0 is the IP's own trunk from each pin to its farthest stage, measured from the drawn metal (layout/kit/lna_include.py) and written into the include: 0.64 ohm and 139 pH on VDD, 1.59 ohm and 252 pH on VSS.
+     - tests/test_include.py (the trunks' measurement and the include's parameters), both LVS runs (elvon_core and elvon_lna).
+   * - J2 a kick row that can fail a stable IP and pass an oscillating one
+     - A 40 dB fall from a 0.09 mV peak is under the numerical floor, gear at 8 ps damps a 4 GHz mode by some 4 dB per 10 ns, and a 1 GHz high-pass hides a 0.5 GHz mode.
+     - serious
+     - A 2 fC kick (some 4 mV first peak), trap at 4 ps, the envelope of the kicked run less its twin above 100 MHz, a fitted decay time constant down to 40 dB under the peak, and a twin floor at least 20 dB under it or the run fails (elvon/kick.py).
+     - tests/test_kick.py: a damped 4 GHz LC read within 10 percent, a growing one giving a negative time constant, a floor too high failing, the worst of several picked in both orders. The twins' floors sit 72 to 79 dB under the peaks.
+   * - J3 the packaged rows judged against the wrong node
+     - With node 0 on the board, some 148 fF of lead capacitance would bypass the ground bond.
+     - serious
+     - Node 0 is the die's tapped ground. The board's ground is its own node, the reference of the source and the supply. Gain and noise figure are read across the mixer input on the die, S11 at the board's port.
+     - tests/test_package.py (S11 read at the board against a closed form, a run without the board's node failing), rows package_ac.
+   * - J4 four extremes miss resonances between them
+     - Stability is not monotone in either bond, and a 6.1 pF decoupling resonates with 0.26 nH in band.
+     - serious
+     - K over every combination of 0, 0.25, 0.5 and 1.0 nH on VDD and 0, 0.15 and 0.3 nH on VSS, one deck a corner, and the kick at every extreme and at the least K, which the kick deck finds and the post checks.
+     - tests/test_package.py (least K and its bonds in both orders, a stray or missing grid point failing, a kick at the wrong point failing), rows package_k and package_kick.
+   * - J5 CI time
+     - Eight kick transients and the K runs at four corners would add some 23 minutes on two cores.
+     - moderate
+     - One ground pin halves the extremes to four. One deck a corner, parsed once and stepped by alterparam: package_ac 7.4 s, package_stability 19.9 s and package_kick 244 s at tt on one core (design notes, section 35).
+     - The two-core CI time in the closing record.

@@ -17,7 +17,7 @@ import sys
 
 import numpy as np
 
-from elvon import linearity, rf, wave
+from elvon import kick, linearity, rf, wave
 from elvon.raw import read_raw
 
 # ---------------------------------------------------------------------------
@@ -229,28 +229,38 @@ def _operating_point(report, folder):
 # Benches
 # ---------------------------------------------------------------------------
 
-def bench_ac(report, folder):
-    def sweep():
-        data = folder.load("ac.raw", ["frequency", "v(port)", "v(rfout)"])
-        frequency = data["frequency"]
-        gain = rf.db20(rf.voltage_gain(data["v(rfout)"]))
-        reflection = rf.db20(rf.input_reflection(data["v(port)"]))
-        return frequency, gain, reflection
+def _gain_and_match(folder, ground=None):
+    """Gain and S11 over the ac sweep; ground names the source's own ground node."""
+    vectors = ["frequency", "v(port)", "v(rfout)"] + ([f"v({ground})"] if ground else [])
+    data = folder.load("ac.raw", vectors)
+    port = data["v(port)"] - (data[f"v({ground})"] if ground else 0.0)
+    gain = rf.db20(rf.voltage_gain(data["v(rfout)"]))
+    reflection = rf.db20(rf.input_reflection(port))
+    return data["frequency"], gain, reflection
 
+
+def _band_figures(report, sweep):
     def gain_extremum(kind):
         frequency, gain, _ = sweep()
         return rf.band_extremum(frequency, gain, BAND_LOW, BAND_HIGH, kind)[0]
 
-    def ripple():
-        return gain_extremum("max") - gain_extremum("min")
+    def reflection_max():
+        frequency, _, reflection = sweep()
+        return rf.band_extremum(frequency, reflection, BAND_LOW, BAND_HIGH, "max")[0]
+
+    report.figure("gain_min_db", lambda: gain_extremum("min"))
+    report.figure("gain_max_db", lambda: gain_extremum("max"))
+    report.figure("ripple_db", lambda: gain_extremum("max") - gain_extremum("min"))
+    report.figure("s11_max_db", reflection_max)
+
+
+def bench_ac(report, folder):
+    def sweep():
+        return _gain_and_match(folder)
 
     def gain_center():
         frequency, gain, _ = sweep()
         return rf.interpolate_at(frequency, gain, CENTER)
-
-    def reflection_max():
-        frequency, _, reflection = sweep()
-        return rf.band_extremum(frequency, reflection, BAND_LOW, BAND_HIGH, "max")[0]
 
     def peak_gain():
         _, gain, _ = sweep()
@@ -265,11 +275,8 @@ def bench_ac(report, folder):
         gain = rf.db20(data[inner_node(data, node_out)] / data[node_in])
         return rf.band_extremum(frequency, gain, frequency[0], frequency[-1], "max")[1] / 1e9
 
-    report.figure("gain_min_db", lambda: gain_extremum("min"))
-    report.figure("gain_max_db", lambda: gain_extremum("max"))
-    report.figure("ripple_db", ripple)
+    _band_figures(report, sweep)
     report.figure("gain_4g_db", gain_center)
-    report.figure("s11_max_db", reflection_max)
     report.figure("peak_gain_db", peak_gain)
     report.figure("stage1_peak_ghz", lambda: stage_peak("v(rfin)", ".d1"))
     report.figure("stage2_peak_ghz", lambda: stage_peak(".d1", ".d3"))
@@ -325,6 +332,123 @@ def bench_stability(report, folder):
     report.figure("k_min", lambda: rf.stability(network())[0])
     report.figure("delta_max", lambda: rf.stability(network())[1])
     _operating_point(report, folder)
+
+
+# ---------------------------------------------------------------------------
+# Package grid, as the packaged decks step and name it
+# ---------------------------------------------------------------------------
+
+BOND_VDD = ("0", "0.25n", "0.5n", "1n")
+BOND_VSS = ("0", "0.15n", "0.3n")
+
+
+def bond_nh(text):
+    """Bond in nH from its deck value ('0.25n')."""
+    value = text[:-1] if text.endswith("n") else text
+    if text != "0" and not text.endswith("n"):
+        raise rf.MeasureError(f"bond value {text!r} is not in nH")
+    return float(value)
+
+
+def bond_tag(text):
+    return f"{bond_nh(text):g}".replace(".", "p")
+
+
+def package_grid(folder, prefix):
+    """Raw file of each grid point, checking that the deck wrote exactly the grid."""
+    expected = {(vdd, vss): f"{prefix}_vdd_{vdd}_vss_{vss}.raw" for vdd in BOND_VDD for vss in BOND_VSS}
+    found = {path.name for path in folder.path.glob(f"{prefix}_vdd_*_vss_*.raw")}
+    stray = sorted(found - set(expected.values()))
+    if stray:
+        raise rf.MeasureError(f"raw files outside the bond grid: {', '.join(stray)}")
+    return expected
+
+
+def _grid_stability(folder, name):
+    names = ["frequency", "s_1_1", "s_1_2", "s_2_1", "s_2_2"]
+    data = folder.load(name, names)
+    network = rf.two_port(*(data[vector] for vector in names))
+    rf.check_port_order(network, BAND_LOW, BAND_HIGH)
+    return rf.stability(network)
+
+
+def grid_least_k(folder, prefix="sp"):
+    """Least K and its bonds over the grid, with the greatest |delta|."""
+    points = {bonds: _grid_stability(folder, name) for bonds, name in package_grid(folder, prefix).items()}
+    least = min(points, key=lambda bonds: points[bonds][0])
+    return points, least
+
+
+def bench_package_stability(report, folder):
+    grid = functools.lru_cache(maxsize=1)(lambda: grid_least_k(folder))
+
+    report.figure("k_min", lambda: grid()[0][grid()[1]][0])
+    report.figure("delta_max", lambda: max(delta for _, delta in grid()[0].values()))
+    report.figure("k_min_bond_vdd_nh", lambda: bond_nh(grid()[1][0]))
+    report.figure("k_min_bond_vss_nh", lambda: bond_nh(grid()[1][1]))
+    for vdd in BOND_VDD:
+        for vss in BOND_VSS:
+            report.figure(f"k_vdd{bond_tag(vdd)}_vss{bond_tag(vss)}",
+                          lambda vdd=vdd, vss=vss: grid()[0][vdd, vss][0])
+    _operating_point(report, folder)
+
+
+# The kick's time in benches/package_kick.sp, and the grid points that it
+# kicks besides the one of least K: every extreme of the grid.
+KICK_TIME     = 1e-9
+KICK_EXTREMES = [(vdd, vss) for vdd in (BOND_VDD[0], BOND_VDD[-1]) for vss in (BOND_VSS[0], BOND_VSS[-1])]
+
+
+def _kick_runs(folder, prefix):
+    """Kicked run and twin of one point's files, as (time, values) pairs."""
+    runs = []
+    for kind in ("kick", "twin"):
+        data = folder.load(f"{kind}_{prefix}.raw", ["time", "v(rfout)"])
+        runs.append((np.real(data["time"]), np.real(data["v(rfout)"])))
+    return runs
+
+
+def kick_points(folder):
+    """Each kicked point's decay, named by its bonds, with the least-K point's own name.
+
+    The deck finds the point of least K itself and names its files by it.
+    That point must be the one that the grid's S-parameters give here.
+    """
+    _, least = grid_least_k(folder)
+    kicked = sorted(folder.path.glob("kick_least_vdd_*_vss_*.raw"))
+    if len(kicked) != 1:
+        raise rf.MeasureError(f"{len(kicked)} kicks at the least K, not one")
+    expected = f"kick_least_vdd_{least[0]}_vss_{least[1]}.raw"
+    if kicked[0].name != expected:
+        raise rf.MeasureError(f"the deck kicked {kicked[0].name}, and the grid's least K is at {expected}")
+    points = {bonds: f"vdd_{bonds[0]}_vss_{bonds[1]}" for bonds in KICK_EXTREMES}
+    points["least"] = f"least_vdd_{least[0]}_vss_{least[1]}"
+    results = {}
+    for name, prefix in points.items():
+        (time, values), (twin_time, twin_values) = _kick_runs(folder, prefix)
+        results[name] = kick.kick_decay(time, values, twin_time, twin_values, KICK_TIME)
+    return results, least
+
+
+def bench_package_kick(report, folder):
+    points = functools.lru_cache(maxsize=1)(lambda: kick_points(folder))
+
+    def tag(name):
+        return "least" if name == "least" else f"vdd{bond_tag(name[0])}_vss{bond_tag(name[1])}"
+
+    report.figure("kick_tau_ns", lambda: 1e9 * kick.worst_decay(points()[0])[1])
+    report.figure("kick_peak_mv", lambda: 1e3 * min(result.peak for result in points()[0].values()))
+    report.figure("kick_floor_db", lambda: max(result.floor_db() for result in points()[0].values()))
+    report.figure("kick_least_bond_vdd_nh", lambda: bond_nh(points()[1][0]))
+    report.figure("kick_least_bond_vss_nh", lambda: bond_nh(points()[1][1]))
+    for name in KICK_EXTREMES + ["least"]:
+        report.figure(f"kick_tau_{tag(name)}_ns", lambda name=name: 1e9 * points()[0][name].time_constant)
+    _operating_point(report, folder)
+
+
+def bench_package_ac(report, folder):
+    _band_figures(report, lambda: _gain_and_match(folder, ground="board"))
+    bench_noise(report, folder)
 
 
 def bench_startup(report, folder):
@@ -467,6 +591,9 @@ BENCHES = {
     "linearity": bench_linearity,
     "linearity_short": functools.partial(bench_linearity, window=SHORT_WINDOW,
                                          nodes={"rfout": "v(rfout)"}),
+    "package_ac":        bench_package_ac,
+    "package_stability": bench_package_stability,
+    "package_kick":      bench_package_kick,
 }
 
 

@@ -2,6 +2,7 @@
 # elvon_core.py   assembled core of the four drawn blocks
 # ---------------------------------------------------------------------------
 
+import json
 import math
 import pathlib
 import sys
@@ -24,6 +25,15 @@ FOL_X       = 26.0
 FOL_Y       = 106.9    # the follower's IN tab stays over the D3 landing
 BIAS_X      = 61.0
 BIAS_Y      = 39.4
+
+# The decap sits on the follower and the bias block, flush with the core's
+# right edge, so its VDD rails meet L1's and L2's cold ends, the IP's VDD
+# pin and the VDD trunk within a few um. Its VSS rail lands on the
+# follower's VB4 plate and the bias block's filter plates, both VSS.
+DECAP_W     = 212.0
+DECAP_H     = 169.0
+DECAP_RAIL  = 10.0
+DECAP_GAP   = 3.0       # over the follower's top edge
 
 LINE_W      = 2.0       # bias lines on TopMetal2
 SUPPLY_W    = 3.0
@@ -94,7 +104,12 @@ cas = block("lna_cascode", CAS_X, CAS_Y)
 fol = block("lna_follower", FOL_X, FOL_Y, rotation=180)
 bias = block("lna_bias", BIAS_X, BIAS_Y)
 
-edge = top.dbbox()
+blocks = top.dbbox()
+decap_x = blocks.right - DECAP_W
+decap_y = blocks.top + DECAP_GAP
+block("lna_decap", decap_x, decap_y)
+
+edge = pya.DBox(blocks.left, blocks.bottom, blocks.right, blocks.top)
 
 # ---------------------------------------------------------------------------
 # D1: R1 plate of lna_cg up to the top plate of XCC
@@ -191,7 +206,7 @@ kit.rect(top, "Metal5", landing_x, cas_top - 0.5, landing_x + return_w, landing_
 # ---------------------------------------------------------------------------
 
 kit.within(VDD_MA, SUPPLY_W, "VDD trunk", kit.MA_PER_UM_TM1)
-kit.rect(top, "TopMetal1", TRUNK_X, -10.0, TRUNK_X + SUPPLY_W, edge.top)
+kit.rect(top, "TopMetal1", TRUNK_X, -10.0, TRUNK_X + SUPPLY_W, 127.0)
 
 # PMOS rail of the bias block
 rail_x, rail_y = at(bias, 4.0, 24.38)
@@ -241,6 +256,35 @@ stack(*vg4[0], "TopMetal1", "TopMetal2")
 stack(*vg4[-1], "Metal1", "TopMetal2")
 
 # ---------------------------------------------------------------------------
+# Decap: VDD from the trunk, VSS from the plates below
+# ---------------------------------------------------------------------------
+
+# The trunk's top end climbs to the decap's lower VDD rail on TopMetal2,
+# clear of the VB2 line under it. The trunk stops below the gap that the
+# whole IP's RFOUT wire crosses on TopMetal1, and widens there for its
+# TopVia2 cuts.
+TRUNK_TOP   = 127.0
+TIE_W       = 6.0
+tie_x       = TRUNK_X + SUPPLY_W / 2
+tie_bottom  = 123.0
+kit.rect(top, "TopMetal1", tie_x - 5.0, tie_bottom, tie_x + 5.0, TRUNK_TOP)
+kit.rect(top, "TopMetal2", tie_x - 5.0, tie_bottom, tie_x + 5.0, TRUNK_TOP)
+kit.rect(top, "TopMetal2", tie_x - TIE_W / 2, tie_bottom, tie_x + TIE_W / 2, decap_y + DECAP_RAIL)
+tie_cuts = kit.via_array(top, "TopVia2", tie_x - 4.5, tie_bottom + 0.5, tie_x + 4.5, TRUNK_TOP - 0.5)
+tie_middle = (tie_bottom + TRUNK_TOP) / 2
+kit.enough(tie_cuts, VDD_MA, kit.MA_PER_TOPVIA1, "VDD tie TopVia2")
+
+# The follower's VB4 plate and the bias block's filter plates are VSS on
+# Metal5, so straps up from them reach the decap's VSS rail. Each strap
+# stays under 30 um, past which Metal5 needs slits.
+# XCB sits centred on M5, 16.47 um into lna_follower
+plate_x, _ = at(fol, 16.47, 0.0)
+kit.rect(top, "Metal5", plate_x - 14.0, edge.top - 1.0, plate_x + 14.0, decap_y + DECAP_RAIL)
+bias_top = layout.cell("lna_bias").dbbox().transformed(bias).top
+for strap_x in (64.0, 110.0):
+    kit.rect(top, "Metal5", strap_x, bias_top - 1.0, strap_x + 28.0, decap_y + DECAP_RAIL)
+
+# ---------------------------------------------------------------------------
 # PD: its channel track carried on to the right edge
 # ---------------------------------------------------------------------------
 
@@ -257,10 +301,47 @@ kit.pin(top, "Metal5", "VSS", left, 3.5, left + PIN, 5.5)
 kit.pin(top, "TopMetal1", "LD1", left, ld1_y - 1.2, left + PIN, ld1_y + 1.2)
 kit.pin(top, "Metal2", "LD2", left, r2_y - 0.6, left + PIN, r2_y - 0.6 + ld2_w)
 kit.pin(top, "TopMetal1", "RFOUT", left, out_y - 1.35, left + PIN, out_y + 1.35)
-kit.pin(top, "TopMetal1", "VDD", TRUNK_X, edge.top - PIN, TRUNK_X + SUPPLY_W, edge.top)
+# VDD on the decap's lower rail, carried out to the left edge where L1's
+# cold end comes in
+kit.rect(top, "TopMetal2", left, decap_y, decap_x + 1.0, decap_y + DECAP_RAIL)
+kit.pin(top, "TopMetal2", "VDD", left, decap_y, left + PIN, decap_y + DECAP_RAIL)
 kit.pin(top, "Metal3", "PD", edge.right - PIN, pd_y - 0.15, edge.right, pd_y + 0.15)
+
+# ---------------------------------------------------------------------------
+# Trunks from the pins to the farthest stage
+# ---------------------------------------------------------------------------
+
+# Listed in the order the current takes, for the package's trunks that
+# layout/kit/lna_include.py measures. Each run is a box inside the drawn
+# metal, which the include writer checks. VDD enters at the IP's pin on the
+# right end of the decap's lower rail and runs to the bias block's PMOS
+# rail, the stage farthest down the trunk. VSS leaves by the left-edge pin
+# and runs through lna_cg's plates, the bias block's and the cascode's VB3
+# column to the follower's landing, the stage farthest from it.
+def run(layer, x1, y1, x2, y2, direction, what):
+    return {"layer": layer, "kind": "run", "what": what, "dir": direction,
+            "box": [round(value, 3) for value in (min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))]}
+
+
+ROUTES = {
+    "trunk_vdd": {"net": "VDD", "trunk": "vdd", "vias": [{"layer": "TopVia2", "cuts": tie_cuts, "what": "VDD tie"}],
+                  "shapes": [
+        run("TopMetal2", tie_x, decap_y, edge.right - PIN, decap_y + DECAP_RAIL, "-x", "decap's lower VDD rail"),
+        run("TopMetal2", tie_x - TIE_W / 2, TRUNK_TOP, tie_x + TIE_W / 2, decap_y, "-y", "VDD tie"),
+        run("TopMetal1", TRUNK_X, rail_y, TRUNK_X + SUPPLY_W, tie_middle, "-y", "VDD trunk"),
+    ]},
+    "trunk_vss": {"net": "VSS", "trunk": "vss", "vias": [], "shapes": [
+        run("Metal5", left + 1.0, -5.6, left + 8.03, 5.5, "-y", "left edge from the pin"),
+        run("Metal5", -38.29, -30.0, 80.0, -6.1, "+x", "lna_cg's plates"),
+        run("Metal5", BIAS_X + 2.0, -6.1, BIAS_X + 37.0, 20.0, "+y", "into the bias block's plates"),
+        run("Metal5", 55.04, 20.0, BIAS_X + 2.0, 30.0, "-x", "bias block to the VB3 column"),
+        run("Metal5", 23.84, 20.0, 55.04, cas_top, "+y", "cascode's VB3 column"),
+        run("Metal5", landing_x, cas_top, landing_x + return_w, landing_y, "+y", "follower's landing"),
+]},
+}
 
 print(f"LD1 strap {ld1_w} um on two layers, stack {ld1_columns}x{ld1_rows} and "
       f"{ld1_top_columns}x{ld1_top_rows} TopVia1; LD2 strap {ld2_w} um; "
       f"VSS strap {vss_w} um, follower's return {return_w} um")
 kit.write(layout, "elvon_core")
+(kit.GDS_DIR / "elvon_core.routes.json").write_text(json.dumps(ROUTES, indent=1))

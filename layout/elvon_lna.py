@@ -23,7 +23,7 @@ L1_LD1_Y    = 9.0       # LD1 lead, level with the core's LD1 pin
 LS_RFIN_X   = -52.0     # Ls's RFIN lead, under the RFIN lane
 LS_LEAD_Y   = -145.0
 L2_LD2_X    = -20.0
-L2_LEAD_Y   = 185.0
+L2_LEAD_UP  = 41.5      # L2's leads over the core's top edge
 
 # lanes of the channel between L1 and the core
 RFIN_LANE   = (-58.0, -46.0)
@@ -34,9 +34,17 @@ OUT_LANE    = (-50.0, -47.0)
 JOG_Y       = (-134.0, -122.0)  # VSS's jog to Ls's VSS lead, under L1
 LD1_Y       = (5.0, 13.0)
 VSS_Y       = (-20.0, 2.0)      # Metal5 from the core's VSS strap
-BUS_Y       = (147.0, 163.0)    # VDD bus on TopMetal1
-OUT_Y       = (167.0, 170.0)    # RFOUT on TopMetal2 to the right edge
-LD2_Y       = (174.0, 177.0)
+
+# over the core's top edge, which is the decap's upper VDD rail
+L2_PAD_UP   = (-2.0, 5.5)       # TopMetal2 pad of L2's cold end on the rail
+LD2_UP      = (7.5, 10.5)
+
+# RFOUT crosses the core to the right edge on TopMetal2 in the gap between
+# the bias block and the decap, under the decap's VDD tie on a TopMetal1
+# bridge over the end of the core's trunk (layout/elvon_core.py)
+OUT_Y       = (129.5, 133.5)
+TIE_GAP     = (53.2, 63.3)      # TopMetal2 ends each side of the tie
+BRIDGE      = (50.6, 65.9)
 
 PIN         = 2.0
 
@@ -48,8 +56,8 @@ LS_MA       = kit.M1_MA                                 # RFIN to Ls to VSS
 LD1_MA      = kit.M1_MA                                 # L1 into LD1
 LD2_MA      = kit.CASCODE_MA                            # L2 into LD2
 OUT_MA      = kit.LOAD_MA
-CORE_VDD_MA = kit.M4_MA + kit.BIAS_MA                   # core's VDD pin
-BUS_MA      = LD1_MA + LD2_MA + CORE_VDD_MA             # at the VDD pin
+CORE_VDD_MA = kit.M4_MA + kit.BIAS_MA                   # into the core's trunk
+PIN_VDD_MA  = LD1_MA + LD2_MA + CORE_VDD_MA             # at the IP's VDD pin
 
 layout, top = kit.new_layout("elvon_lna")
 
@@ -140,6 +148,9 @@ l1 = ports(block("coil_l1", l1_trans), l1_trans)
 ls_trans = pya.DCplxTrans(1.0, 0, True, LS_RFIN_X - 21.695, LS_LEAD_Y - 1.0)
 ls = ports(block("coil_ls", ls_trans), ls_trans)
 
+core_box = core.dbbox().transformed(core_trans)
+L2_LEAD_Y = core_box.top + L2_LEAD_UP
+LD2_Y = (core_box.top + LD2_UP[0], core_box.top + LD2_UP[1])
 l2_trans = pya.DCplxTrans(1.0, 180, True, L2_LD2_X + 12.865, L2_LEAD_Y + 1.0)
 l2 = ports(block("coil_l2", l2_trans), l2_trans)
 
@@ -196,24 +207,34 @@ pad("TopMetal1", ls_vss[0], lead.bottom, ls_vss[1], lead.top + 7.0, "Ls VSS pad"
 vias("TopVia2", ls_vss[0] + 0.5, lead.top + 0.5, ls_vss[1] - 0.5, lead.top + 6.5, LS_MA, kit.MA_PER_TOPVIA1, "Ls VSS TopVia2")
 
 # ---------------------------------------------------------------------------
-# VDD: L1's lead up the channel to a bus over the core
+# VDD: L1's and L2's cold ends onto the decap's rails
 # ---------------------------------------------------------------------------
 
-# The bus on TopMetal1 takes L1, L2 and the core's own VDD pin, and is
-# 16 um wide for the 15.6 mA at the IP's VDD pin on the right.
-right = core.dbbox().transformed(core_trans).right
+# The core's VDD is the decap's rails. L1's lead runs up the channel on
+# TopMetal1 to the lower rail's left end, under the LD2 and RFOUT lanes,
+# and L2's comes down onto the upper rail, so each tank closes its loop on
+# the decap and not through the IP's VDD pin.
+right = core_box.right
 vdd = pins["VDD"]
+rail = (vdd.bottom, vdd.top)
 begin("l1_cold", "VDD", "xl1", "VDD")
 lead = l1["VDD"]
-wire("TopMetal1", LD1_MA, VDD_LANE[0], lead.bottom - 2.0, VDD_LANE[1], BUS_Y[0], "L1 VDD lane")
-wire("TopMetal1", BUS_MA, VDD_LANE[0], BUS_Y[0], right, BUS_Y[1], "VDD bus")
+landing = (vdd.left - 1.5, vdd.left + 4.9)      # clear of the decap's TopMetal1 strips
+wire("TopMetal1", LD1_MA, VDD_LANE[0], lead.bottom - 2.0, VDD_LANE[1], rail[1], "L1 VDD lane")
+wire("TopMetal1", LD1_MA, VDD_LANE[0], rail[0] + 0.5, landing[1], rail[1] - 0.5, "L1 VDD jog")
+pad("TopMetal2", landing[0], rail[0], landing[1], rail[1], "L1 VDD TopMetal2 pad")
+vias("TopVia2", landing[0] + 0.5, rail[0] + 1.0, landing[1] - 0.5, rail[1] - 1.0, LD1_MA, kit.MA_PER_TOPVIA1, "L1 VDD TopVia2")
 
+# L2's cold end: TopMetal1 down under the RFOUT and LD2 lines, onto a
+# TopMetal2 pad that sits on the rail's top edge, above the decap's own
+# TopMetal1
 begin("l2_cold", "VDD", "xl2", "VDD")
 lead = l2["VDD"]
-wire("TopMetal1", LD2_MA, lead.left, BUS_Y[1], lead.right, lead.top, "L2 VDD drop")
-
+l2_pad = (core_box.top + L2_PAD_UP[0], core_box.top + L2_PAD_UP[1])
+wire("TopMetal1", LD2_MA, lead.left, core_box.top + 1.7, lead.right, lead.top, "L2 VDD drop")
+pad("TopMetal2", lead.left, l2_pad[0], lead.right, l2_pad[1], "L2 VDD TopMetal2 pad")
+vias("TopVia2", lead.left + 0.5, core_box.top + 2.2, lead.right - 0.5, l2_pad[1] - 0.5, LD2_MA, kit.MA_PER_TOPVIA1, "L2 VDD TopVia2")
 route = None
-wire("TopMetal1", CORE_VDD_MA, vdd.center().x - 3.5, vdd.top, vdd.center().x + 3.5, BUS_Y[1], "core VDD tie")
 
 # ---------------------------------------------------------------------------
 # LD2: Metal2 out of the core, TopMetal2 up the channel and over to L2
@@ -246,12 +267,22 @@ route = None
 # RFOUT: up the channel and over the core to the right edge
 # ---------------------------------------------------------------------------
 
+# Carried in the include as a stub on RFOUT, the mixer input being joined
+# at the IP's edge.
+begin("rfout", "RFOUT", "xoutw", "RFOUT")
 out = pins["RFOUT"]
 out_x = (OUT_LANE[0] + OUT_LANE[1]) / 2
-kit.rect(top, "TopMetal1", OUT_LANE[0] - 0.5, out.bottom, out.left, out.top)
+wire("TopMetal1", OUT_MA, OUT_LANE[0] - 0.5, out.bottom, out.left, out.top, "RFOUT at the pin", across=out.height())
 stack(out_x, out.center().y, "TopMetal1", "TopMetal2")
+ROUTES[route]["vias"].append({"layer": "TopVia2", "cuts": 1, "what": "RFOUT stack"})
 wire("TopMetal2", OUT_MA, OUT_LANE[0], out.center().y, OUT_LANE[1], OUT_Y[1], "RFOUT lane")
-wire("TopMetal2", OUT_MA, OUT_LANE[0], OUT_Y[0], right, OUT_Y[1], "RFOUT over the core")
+wire("TopMetal2", OUT_MA, OUT_LANE[0], OUT_Y[0], TIE_GAP[0], OUT_Y[1], "RFOUT over the follower")
+pad("TopMetal1", BRIDGE[0], OUT_Y[0] - 0.5, BRIDGE[1], OUT_Y[1] + 0.5, "RFOUT bridge pad")
+vias("TopVia2", BRIDGE[0] + 0.5, OUT_Y[0] + 0.5, TIE_GAP[0] - 0.5, OUT_Y[1] - 0.5, OUT_MA, kit.MA_PER_TOPVIA1, "RFOUT TopVia2 down")
+wire("TopMetal1", OUT_MA, BRIDGE[0], OUT_Y[0] - 0.5, BRIDGE[1], OUT_Y[1] + 0.5, "RFOUT under the tie")
+vias("TopVia2", TIE_GAP[1] + 0.5, OUT_Y[0] + 0.5, BRIDGE[1] - 0.5, OUT_Y[1] - 0.5, OUT_MA, kit.MA_PER_TOPVIA1, "RFOUT TopVia2 up")
+wire("TopMetal2", OUT_MA, TIE_GAP[1], OUT_Y[0], right, OUT_Y[1], "RFOUT to the edge")
+route = None
 
 # ---------------------------------------------------------------------------
 # Ports
@@ -260,10 +291,26 @@ wire("TopMetal2", OUT_MA, OUT_LANE[0], OUT_Y[0], right, OUT_Y[1], "RFOUT over th
 # RFIN and VSS are reached on TopMetal2 through the gap between L1 and Ls.
 kit.pin(top, "TopMetal2", "RFIN", RFIN_LANE[0], JOG_Y[0], RFIN_LANE[1], JOG_Y[1])
 kit.pin(top, "TopMetal2", "VSS", ls_vss[0], JOG_Y[0], VSS_LANE[1], JOG_Y[1])
-kit.pin(top, "TopMetal1", "VDD", right - PIN, BUS_Y[0], right, BUS_Y[1])
+kit.pin(top, "TopMetal2", "VDD", right - PIN, rail[0], right, rail[1])
 kit.pin(top, "TopMetal2", "RFOUT", right - PIN, OUT_Y[0], right, OUT_Y[1])
 pd = pins["PD"]
 kit.pin(top, "Metal3", "PD", pd.left, pd.bottom, pd.right, pd.top)
+
+# ---------------------------------------------------------------------------
+# Trunks from the IP's pins to the core's
+# ---------------------------------------------------------------------------
+
+# The rest of each trunk is drawn in the core (build/gds/elvon_core.routes.json).
+# VDD's pin lies on the decap's rail, so its part here is the pin alone.
+# VSS comes from its pin at the jog up the lane and the strap.
+kit.within(PIN_VDD_MA, rail[1] - rail[0], "VDD pin", kit.MA_PER_UM_TM1)
+ROUTES["trunk_vdd"] = {"net": "VDD", "trunk": "vdd", "vias": [], "shapes": [
+    {"layer": "TopMetal2", "kind": "run", "what": "VDD pin", "dir": "-x", "box": [right - PIN, rail[0], right, rail[1]]}]}
+lane, strap = (next(shape for shape in ROUTES["ls_cold"]["shapes"] if shape["what"] == what)
+               for what in ("VSS lane", "VSS strap"))
+ROUTES["trunk_vss"] = {"net": "VSS", "trunk": "vss",
+                       "vias": [array for array in ROUTES["ls_cold"]["vias"] if array["what"] in ("VSS TopVia1", "VSS TopVia2")],
+                       "shapes": [dict(lane, dir="+y"), dict(strap, dir="+x")]}
 
 outline = top.dbbox()
 print(f"elvon_lna {outline.width():.1f} x {outline.height():.1f} um, {outline.area():.0f} um2")

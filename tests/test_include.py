@@ -93,3 +93,53 @@ def test_include_couples_every_pair():
     assert sorted(factors) == ["Kxl1_xl2", "Kxls_xl1", "Kxls_xl2"]
     for value in factors.values():
         assert 0 < abs(float(value)) < 0.1
+
+
+# ---------------------------------------------------------------------------
+# Trunks of the package
+# ---------------------------------------------------------------------------
+
+def trunk_run(box, direction, layer="TopMetal2"):
+    return {"layer": layer, "kind": "run", "what": f"run {direction}", "dir": direction, "box": box}
+
+
+def trunk_pair(second):
+    outer = {"a": {"trunk": "vdd", "vias": [], "shapes": [trunk_run([0, 0, 100, 10], "+x")]},
+             "b": {"trunk": "vss", "vias": [], "shapes": [trunk_run([0, 100, 100, 110], "+x")]}}
+    inner = {"c": {"trunk": "vdd", "vias": [], "shapes": [second]},
+             "d": {"trunk": "vss", "vias": [], "shapes": [trunk_run([0, 200, 100, 210], "+x")]}}
+    return lna_include.trunk_figures(outer, inner)
+
+
+def test_returning_run_lowers_the_trunk():
+    # the same two runs 30 um apart, the second carrying the current on or back
+    onward = trunk_pair(trunk_run([0, 30, 100, 40], "+x"))["vdd"]
+    back = trunk_pair(trunk_run([0, 30, 100, 40], "-x"))["vdd"]
+    alone = lna_include.coupling.bar_inductance(100e-6, 10e-6, 3e-6)
+    mutual = (onward[1] - 2 * alone) / 2
+    assert mutual > 0
+    assert back[1] == pytest.approx(2 * alone - 2 * mutual, rel=1e-6)
+    assert onward[0] == pytest.approx(back[0]) == pytest.approx(2 * 0.011 * 10)
+
+
+def test_overlapping_trunk_runs_fail():
+    with pytest.raises(lna_include.IncludeError, match="overlap"):
+        trunk_pair(trunk_run([50, 5, 150, 15], "+x"))
+
+
+def test_trunk_without_its_core_part_fails():
+    outer = {"a": {"trunk": "vdd", "vias": [], "shapes": [trunk_run([0, 0, 100, 10], "+x")]},
+             "b": {"trunk": "vss", "vias": [], "shapes": [trunk_run([0, 100, 100, 110], "+x")]}}
+    with pytest.raises(lna_include.IncludeError, match="trunk vdd"):
+        lna_include.trunk_figures(outer, {})
+
+
+def test_include_holds_the_trunks():
+    if not INCLUDE.exists():
+        pytest.fail(f"{INCLUDE.relative_to(ROOT)} is missing: run make layout first")
+    text = INCLUDE.read_text()
+    for name in ("trunk_vdd_l", "trunk_vdd_r", "trunk_vss_l", "trunk_vss_r"):
+        found = re.search(rf"^\.param {name} = (\S+)", text, re.M)
+        assert found, name
+        assert float(found[1]) > 0
+    assert ".subckt rfout_wire RFOUT LOAD" in text

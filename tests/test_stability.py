@@ -20,10 +20,10 @@ FEEDBACK_R         = 2e3
 FEEDBACK_C         = 20e-15
 
 
-def stage_network(frequency):
+def stage_network(frequency, capacitance=FEEDBACK_C):
     """Two-port of the stage from its admittance matrix."""
     frequency = np.asarray(frequency, dtype=float)
-    feedback = 1 / FEEDBACK_R + 1j * 2 * np.pi * frequency * FEEDBACK_C
+    feedback = 1 / FEEDBACK_R + 1j * 2 * np.pi * frequency * capacitance
     y = np.empty((frequency.size, 2, 2), dtype=complex)
     y[:, 0, 0] = 1 / INPUT_RESISTANCE + feedback
     y[:, 0, 1] = -feedback

@@ -51,6 +51,21 @@ COILS = {
     "xl1": {"cell": "coil_l1", "ends": ("VDD", "LD1"),  "prefix": "l1"},
     "xl2": {"cell": "coil_l2", "ends": ("VDD", "LD2"),  "prefix": "l2"},
 }
+
+# Wires of the whole IP that end on no coil. The RFOUT wire runs from the
+# core's pin to the IP's edge, where the mixer input is joined, so the
+# benches place it between the IP and the mixer load as XOUTW, and its far
+# end is the subcircuit's LOAD.
+WIRES = {
+    "xoutw": {"cell": "rfout_wire", "ends": ("RFOUT", "LOAD")},
+}
+
+# The supply's trunks, from each of the IP's pins to its farthest stage,
+# for the benches' package (benches/package.spice). Their R and L are
+# written as parameters, since capacitance-only extraction makes every net
+# inside the core one ideal node.
+TRUNKS = ("vdd", "vss")
+CORE = "elvon_core"
 # A wire's tens of pH against its few fF resonate near 100 GHz, which no
 # transient bench resolves, and the runs ring or stop there. Each wire's
 # inductance is shunted by its reactance at DAMP_HZ, which moves it by
@@ -69,15 +84,15 @@ class IncludeError(Exception):
 # Routes as drawn
 # ---------------------------------------------------------------------------
 
-def drawn_boxes(gds):
-    """The top cell's own boxes by layer name, in um."""
+def drawn_boxes(gds, cell=TOP):
+    """A cell's own boxes by layer name, in um."""
     import klayout.db as db
 
     layout = db.Layout()
     layout.read(str(gds))
-    top = layout.cell(TOP)
+    top = layout.cell(cell)
     if top is None:
-        raise IncludeError(f"{gds} has no cell {TOP}")
+        raise IncludeError(f"{gds} has no cell {cell}")
     boxes = {}
     for name, number in GDS_LAYER.items():
         index = layout.find_layer(number, 0)
@@ -90,14 +105,99 @@ def drawn_boxes(gds):
     return boxes
 
 
-def read_routes(gds, boxes):
-    routes = json.loads(pathlib.Path(gds).with_suffix(".routes.json").read_text())
+def drawn_metal(gds, cell):
+    """Every drawn shape of a cell and its children, merged by layer name."""
+    import klayout.db as db
+
+    layout = db.Layout()
+    layout.read(str(gds))
+    found = {}
+    for name, number in GDS_LAYER.items():
+        index = layout.find_layer(number, 0)
+        region = db.Region() if index is None else db.Region(layout.cell(cell).begin_shapes_rec(index))
+        found[name] = region.merged()
+    return found
+
+
+def covered(metal, shape):
+    import klayout.db as db
+
+    left, bottom, right, top = (round(value * 1000) for value in shape["box"])
+    return (db.Region(db.Box(left, bottom, right, top)) - metal[shape["layer"]]).is_empty()
+
+
+def read_routes(gds, boxes, cell=TOP, record=None):
+    """Routes of a cell. A wire's shapes must be drawn exactly as listed in
+    the cell itself; a trunk's runs lie inside wider metal, of the cell or
+    of its blocks, and need only be covered by it.
+    """
+    record = pathlib.Path(record or pathlib.Path(gds).with_suffix(".routes.json"))
+    if not record.exists():
+        raise IncludeError(f"{record} is missing: build the layout of {cell} first")
+    routes = json.loads(record.read_text())
+    metal = None
     for name, route in routes.items():
         for shape in route["shapes"]:
             box = tuple(round(value, 3) for value in shape["box"])
-            if box not in boxes.get(shape["layer"], ()):
-                raise IncludeError(f"route {name}: {shape['what']} {shape['layer']} {box} is not drawn in {TOP}")
+            if route.get("trunk"):
+                metal = metal or drawn_metal(gds, cell)
+                if not covered(metal, shape):
+                    raise IncludeError(f"route {name}: {shape['what']} {shape['layer']} {box} is not inside drawn metal of {cell}")
+            elif box not in boxes.get(shape["layer"], ()):
+                raise IncludeError(f"route {name}: {shape['what']} {shape['layer']} {box} is not drawn in {cell}")
     return routes
+
+
+def core_placement(gds):
+    """The one placement of the core in the whole IP, as a klayout DCplxTrans."""
+    import klayout.db as db
+
+    layout = db.Layout()
+    layout.read(str(gds))
+    placements = [instance.dcplx_trans for instance in layout.cell(TOP).each_inst() if instance.cell.name == CORE]
+    if len(placements) != 1:
+        raise IncludeError(f"{TOP} places {CORE} {len(placements)} times, not once")
+    return placements[0]
+
+
+def core_trunks(gds):
+    """The trunks drawn inside the core, from its pins to its farthest stages, in the IP's um.
+
+    Only a shift is accepted, because a turned core would turn each run's
+    current direction too.
+    """
+    trans = core_placement(gds)
+    if trans.angle != 0 or trans.is_mirror() or abs(trans.mag - 1) > 1e-9:
+        raise IncludeError(f"{CORE} is turned or mirrored in {TOP}; its trunk directions would not follow")
+    record = pathlib.Path(gds).with_name(f"{CORE}.routes.json")
+    routes = read_routes(gds, drawn_boxes(gds, CORE), CORE, record)
+    for route in routes.values():
+        for shape in route["shapes"]:
+            left, bottom, right, top = shape["box"]
+            shape["box"] = [left + trans.disp.x, bottom + trans.disp.y, right + trans.disp.x, top + trans.disp.y]
+    return routes
+
+
+def trunk_figures(routes, inner):
+    """R (ohm at 27 C) and L (H) of each trunk, the IP's part and the core's as one path."""
+    found = {}
+    for trunk in TRUNKS:
+        parts = [route for route in list(routes.values()) + list(inner.values()) if route.get("trunk") == trunk]
+        if len(parts) != 2:
+            raise IncludeError(f"trunk {trunk}: {len(parts)} routes drawn, not one in {TOP} and one in {CORE}")
+        whole = {"shapes": [shape for part in parts for shape in part["shapes"]],
+                 "vias": [array for part in parts for array in part["vias"]]}
+
+        # Two runs of one metal that overlap would be counted twice, and
+        # their filaments coincide, where the mutual integral has no end.
+        runs = whole["shapes"]
+        for i, one in enumerate(runs):
+            for other in runs[i + 1:]:
+                a, b = one["box"], other["box"]
+                if one["layer"] == other["layer"] and min(a[2], b[2]) > max(a[0], b[0]) and min(a[3], b[3]) > max(a[1], b[1]):
+                    raise IncludeError(f"trunk {trunk}: runs {one['what']} and {other['what']} overlap on {one['layer']}")
+        found[trunk] = (resistance(whole), inductance(whole))
+    return found
 
 
 # ---------------------------------------------------------------------------
@@ -109,6 +209,10 @@ def run_geometry(shape):
     left, bottom, right, top = shape["box"]
     across = shape.get("across")
     sides = sorted((right - left, top - bottom))
+    if shape.get("dir"):
+        spans = {"x": right - left, "y": top - bottom}
+        along = shape["dir"][1]
+        return spans[along], spans["y" if along == "x" else "x"]
     if across:
         return (sides[1] if abs(sides[0] - across) < 1e-6 else sides[0]), across
     return sides[1], sides[0]
@@ -126,15 +230,27 @@ def resistance(route):
 
 
 def filament(shape):
-    """Centre line of a run, in metres, at the middle of its metal."""
+    """Centre line of a run, in metres, at the middle of its metal.
+
+    A run with a "dir" (+x, -x, +y or -y) carries its current that way,
+    which sets the sign of its mutual terms; one without runs towards +x
+    or +y.
+    """
     left, bottom, right, top = shape["box"]
     _, height, thickness = METALS[shape["layer"]]
     z = (height + thickness / 2) * 1e-6
-    if right - left >= top - bottom:
+    direction = shape.get("dir")
+    if direction:
+        along = direction[1]
+    else:
+        along = "x" if right - left >= top - bottom else "y"
+    if along == "x":
         y = (bottom + top) / 2
-        return [(left * 1e-6, y * 1e-6, z), (right * 1e-6, y * 1e-6, z)]
-    x = (left + right) / 2
-    return [(x * 1e-6, bottom * 1e-6, z), (x * 1e-6, top * 1e-6, z)]
+        points = [(left * 1e-6, y * 1e-6, z), (right * 1e-6, y * 1e-6, z)]
+    else:
+        x = (left + right) / 2
+        points = [(x * 1e-6, bottom * 1e-6, z), (x * 1e-6, top * 1e-6, z)]
+    return points[::-1] if direction and direction[0] == "-" else points
 
 
 def inductance(route):
@@ -244,7 +360,9 @@ def main_inductors():
 
 def node(route, side):
     """Node of a route's core end (0) or coil end (1)."""
-    return route["net"] if side == 0 else f"{route['name']}_end"
+    if side == 0:
+        return route["net"]
+    return WIRES[route["coil"]]["ends"][1] if route["coil"] in WIRES else f"{route['name']}_end"
 
 
 def figures(routes):
@@ -264,13 +382,12 @@ def figures(routes):
     return between
 
 
-def subcircuit(instance, coil, routes, between, geometry):
-    prefix = coil["prefix"]
+def subcircuit(instance, coil, routes, between):
     own = {name: route for name, route in routes.items() if route["coil"] == instance}
     lines = [f".subckt {coil['cell']} {' '.join(coil['ends'])}"]
     for name, route in own.items():
         a, b = node(route, 0), node(route, 1)
-        lines += [f"* {name}: {route['net']} from the core's pin to the coil, "
+        lines += [f"* {name}: {route['net']} from the core's pin to the {'coil' if instance in COILS else 'edge'}, "
                   f"{route['r'] * 1e3:.1f} mohm, {route['l'] * 1e12:.1f} pH, {route['c'] * 1e15:.2f} fF",
                   f"R{name}  {a} {name}_mid  {route['r']:.5g}  tc1={TC_METAL}",
                   f"L{name}  {name}_mid {b}  {route['l']:.5g}",
@@ -299,11 +416,23 @@ def subcircuit(instance, coil, routes, between, geometry):
                   f"C{mine}_{theirs}a {node(routes[mine], 0)} {far[0]}  {farad / 2:.5g}",
                   f"C{mine}_{theirs}b {node(routes[mine], 1)} {far[1]}  {farad / 2:.5g}"]
 
-    ends = [node(next(route for route in own.values() if route["net"] == end), 1) for end in coil["ends"]]
-    lines += [f"XL    {' '.join(ends)}  inductor2 w={{{prefix}_w}} s={{{prefix}_s}} d={{{prefix}_d}} "
-              f"nr_r={{{prefix}_nr}} lscale={{lscale}} cscale={{cscale}}",
-              f".ends {coil['cell']}", ""]
+    if instance in COILS:
+        prefix = coil["prefix"]
+        ends = [node(next(route for route in own.values() if route["net"] == end), 1) for end in coil["ends"]]
+        lines += [f"XL    {' '.join(ends)}  inductor2 w={{{prefix}_w}} s={{{prefix}_s}} d={{{prefix}_d}} "
+                  f"nr_r={{{prefix}_nr}} lscale={{lscale}} cscale={{cscale}}"]
+    lines += [f".ends {coil['cell']}", ""]
     return lines
+
+
+def trunk_lines(trunks):
+    """Parameters of the package's trunks."""
+    lines = ["* trunks from the IP's pins to the farthest stage, for benches/package.spice"]
+    for trunk, (ohms, henry) in trunks.items():
+        lines += [f"* {trunk}: {ohms * 1e3:.1f} mohm at 27 C, {henry * 1e12:.1f} pH",
+                  f".param trunk_{trunk}_r = {ohms:.5g}",
+                  f".param trunk_{trunk}_l = {henry:.5g}"]
+    return lines + [""]
 
 
 def flat(route, side):
@@ -314,6 +443,10 @@ def flat(route, side):
     """
     if side == 0 and route["net"] in INTERNAL:
         return f"xdut.{route['net'].lower()}"
+    if route["coil"] in WIRES:
+        # the wire sits at the top level, and its far end is the bench's
+        # own net, so both halves go to the node after its resistance
+        return f"{route['coil']}.{route['name']}_mid"
     return f"xdut.{route['coil']}.{route['name']}_{'mid' if side == 0 else 'end'}"
 
 
@@ -347,8 +480,12 @@ def own_netlist(routes, between, gds):
 
     signoff's own-netlist route takes kit devices, resistors and capacitors
     only, so the wires' inductance and the coils' coupling stay out of it;
-    the coupling comes in by the configuration's include.
+    the coupling comes in by the configuration's include. The RFOUT wire
+    lies between the IP and the bench's mixer load, so it comes in the same
+    way.
     """
+    routes = {name: route for name, route in routes.items() if route["coil"] not in WIRES}
+    between = [(one, other, farad) for one, other, farad in between if one in routes and other in routes]
     core = ROOT / "build" / "extracted" / "elvon_core.spice"
     if not core.exists():
         raise IncludeError(f"{core.relative_to(ROOT)} is missing: run signoff extract signoff/elvon_core.toml elvon_core")
@@ -402,7 +539,10 @@ def main(gds, folder, whole=False):
     routes = read_routes(gds, drawn_boxes(gds))
     for name, route in routes.items():
         route["name"] = name
-    missing = {(instance, end) for instance, coil in COILS.items() for end in coil["ends"]} \
+    trunks = trunk_figures({name: route for name, route in routes.items() if route.get("trunk")}, core_trunks(gds))
+    routes = {name: route for name, route in routes.items() if not route.get("trunk")}
+    parts = {**COILS, **WIRES}
+    missing = {(instance, end) for instance, part in parts.items() for end in part["ends"][:2 if instance in COILS else 1]} \
         - {(route["coil"], route["net"]) for route in routes.values()}
     if missing:
         raise IncludeError(f"no route drawn to {sorted(missing)}")
@@ -413,9 +553,9 @@ def main(gds, folder, whole=False):
     head = [f"* written by layout/kit/lna_include.py from {gds.name}; extraction output, not committed",
             "* The drawn coils' models with the wires from the core's pins to their leads,",
             "* and the coupling of the coils' main inductors as placed in the whole IP."]
-    body = []
-    for instance, coil in COILS.items():
-        body += subcircuit(instance, coil, routes, between, None)
+    body = trunk_lines(trunks)
+    for instance, part in parts.items():
+        body += subcircuit(instance, part, routes, between)
 
     # The K lines name each coil's main inductor from the deck's top level,
     # the only place ngspice takes them, with the benches' XDUT. The
@@ -430,8 +570,9 @@ def main(gds, folder, whole=False):
     # so it is a step of its own after make layout.
     if whole:
         write(ROOT / "build" / "extracted_own" / f"{TOP}.spice", own_netlist(routes, between, gds))
-        write(folder / f"{TOP}_own_coupling.spice", head[:1] + ["* K lines for the own netlist of the whole IP"]
-              + coupling_lines(mutual, lmain, ""))
+        wires = [line for instance, part in WIRES.items() for line in subcircuit(instance, part, routes, between)]
+        write(folder / f"{TOP}_own_coupling.spice", head[:1] + ["* K lines for the own netlist of the whole IP, and its RFOUT wire"]
+              + coupling_lines(mutual, lmain, "") + [""] + wires)
         return
 
     # summary for the record
@@ -440,29 +581,44 @@ def main(gds, folder, whole=False):
         print(f"{name:<10} {route['net']:<5} {route['r'] * 1e3:9.1f} {route['l'] * 1e12:8.1f} {route['c'] * 1e15:8.2f}")
     for one, other, farad in between:
         print(f"{one} to {other}: {farad * 1e15:.2f} fF")
+    for trunk, (ohms, henry) in trunks.items():
+        print(f"trunk {trunk}: {ohms * 1e3:.1f} mohm, {henry * 1e12:.1f} pH from the IP's pin to the farthest stage")
     for name, henry in own.items():
         print(f"{name}: own L {henry * 1e9:.4f} nH from the drawn metal")
     for line in coupling_lines(mutual, lmain, "xl."):
         print(line)
     ls_path = routes["ls_hot"]["r"] + routes["ls_cold"]["r"]
     print(f"Ls path, lead and return: {ls_path * 1e3:.1f} mohm at 27 C")
-    (folder / "elvon_lna_wires.json").write_text(json.dumps({"ls_path_ohm": ls_path}, indent=1))
+    record = {"ls_path_ohm": ls_path,
+              "l2_lead": {"ohm": routes["l2_hot"]["r"], "henry": routes["l2_hot"]["l"]},
+              "trunks": {trunk: {"ohm": ohms, "henry": henry} for trunk, (ohms, henry) in trunks.items()}}
+    (folder / "elvon_lna_wires.json").write_text(json.dumps(record, indent=1))
 
 
 def check_lumped(folder):
-    """Stop when the lumped coil_ls carries another resistance for the Ls path than is drawn."""
+    """Stop when a lumped coil carries another wire than is drawn.
+
+    The lumped coil_ls carries the Ls path's resistance (ls_path_r) and
+    the lumped coil_l2 its lead's R and L (l2_lead_r, l2_lead_l).
+    """
     record = pathlib.Path(folder) / "elvon_lna_wires.json"
     if not record.exists():
         raise IncludeError(f"{record} is missing: run make layout first")
-    ls_path = json.loads(record.read_text())["ls_path_ohm"]
-    match = re.search(r"\.param\s+ls_path_r\s*=\s*(\S+)", LUMPED.read_text())
-    if not match:
-        raise IncludeError(f"{LUMPED.relative_to(ROOT)} has no .param ls_path_r")
-    lumped = float(match[1])
-    if abs(lumped - ls_path) > 0.05 * ls_path:
-        raise IncludeError(f"{LUMPED.relative_to(ROOT)} gives ls_path_r = {lumped} ohm, and the drawn "
-                           f"Ls path has {ls_path:.4f} ohm; set it within 5 percent")
-    print(f"lumped coil_ls carries {lumped} ohm for the drawn Ls path of {ls_path:.4f} ohm")
+    drawn = json.loads(record.read_text())
+    if "ls_path_ohm" not in drawn or "l2_lead" not in drawn:
+        raise IncludeError(f"{record} predates the lumped wires' check: run make layout again")
+    text = LUMPED.read_text()
+    for name, value, unit in (("ls_path_r", drawn["ls_path_ohm"], "ohm"),
+                              ("l2_lead_r", drawn["l2_lead"]["ohm"], "ohm"),
+                              ("l2_lead_l", drawn["l2_lead"]["henry"], "H")):
+        match = re.search(rf"\.param\s+{name}\s*=\s*(\S+)", text)
+        if not match:
+            raise IncludeError(f"{LUMPED.relative_to(ROOT)} has no .param {name}")
+        lumped = float(match[1].rstrip("n")) * (1e-9 if match[1].endswith("n") else 1.0)
+        if abs(lumped - value) > 0.05 * value:
+            raise IncludeError(f"{LUMPED.relative_to(ROOT)} gives {name} = {match[1]}, and the drawn "
+                               f"wire has {value:.4g} {unit}; set it within 5 percent")
+        print(f"lumped {name} = {match[1]} for the drawn {value:.4g} {unit}")
 
 
 if __name__ == "__main__":

@@ -3,17 +3,21 @@
 ELVON is a wideband low-noise amplifier IP for band group 1 of an MB-OFDM ultra-wideband receiver (3.1 to 5.0 GHz) in IHP SG13G2. It runs from one 1.2 V supply and gives at least 11 dB of flat gain into the mixer input. Two stages are tuned apart: a common-gate input stage with a shunt-peaked load peaks at the low band edge and carries most of the gain, and a cascode stage peaks at the high edge, so their product is flat. A source follower drives the mixer, and a constant-gm bias with start-up and power-down sets every stage current. Power-down also pulls the cascode and follower gate lines (VB3, VG4) low, so the whole IP draws nanoamps with PD high.
 
 ```
-          Ls (6.94 nH)     L1 (17.4 nH) to VDD    L2 (4.49 nH) to VDD
+          Ls (6.94 nH)     L1 (17.4 nH) to VDD    L2 (4.09 nH) to VDD
              |                  |                       |
  RFIN --+----+--[ lna_cg ]------+ D1 --[ lna_cascode ]--+ D3 --[ lna_follower ]-- RFOUT
         |          | VB1                   | VB2 VB3                 | VB4 VG4
       pad          +-----------------------+-------------------------+
      150 fF                         [ lna_bias ] <-- PD
+
+ VDD --+--[ lna_decap: 40 pF behind 1.5 ohm ]--+-- VSS
 ```
 
-The drawn core, elvon_core, holds the four blocks and the wires between them. The three coils are drawn beside it as cells of their own (coil_ls, coil_l1, coil_l2), each the kit's symmetric octagonal inductor2 PCell on TopMetal2, and cells/inductor2.spice models them from their geometry and the SG13G2 stack. The top level elvon_lna is elvon_core with the three coils, and it is drawn whole by layout/elvon_lna.py, with the wires from the core's pins to the coils. Every resistor and capacitor inside the core is a kit device (rppd, rsil, cap_cmim), and every transistor is sg13_lv MOS. The cells are drawn from the kit's parametric cells by the scripts in layout/, and model/elvon_lna.va is a Verilog-A model of the whole LNA for system simulation.
+The drawn core, elvon_core, holds the four blocks, the wires between them and the die decoupling lna_decap, which is drawn on top of the follower and the bias block so that the stages' signal currents close on the die and not through the package's bond wires (section 3.2). The three coils are drawn beside it as cells of their own (coil_ls, coil_l1, coil_l2), each the kit's symmetric octagonal inductor2 PCell on TopMetal2, and cells/inductor2.spice models them from their geometry and the SG13G2 stack. The top level elvon_lna is elvon_core with the three coils, and it is drawn whole by layout/elvon_lna.py, with the wires from the core's pins to the coils. Every resistor and capacitor inside the core is a kit device (rppd, rsil, cap_cmim), and every transistor is sg13_lv MOS. The cells are drawn from the kit's parametric cells by the scripts in layout/, and model/elvon_lna.va is a Verilog-A model of the whole LNA for system simulation.
 
 Two configurations simulate the extracted core. signoff/elvon.toml, whose specification limits are locked, uses lumped coils with a Q of 10 that carry the drawn coils' low-frequency inductance, DC resistance and oxide and substrate branches. signoff/elvon_coils.toml runs the same benches with the drawn coils' own models, the wires from the core's pins to the coils and the coils' coupling as placed in the whole IP, and holds every binding limit of the specification as a row of the project's own, with the noise figure at tt at most 4.0 dB.
+
+Every figure of sections 1 to 3.1 holds with VDD and VSS on ideal sources at the IP's pins, which is the bench of the specification. Section 3.2 gives the IP in a package, with bond wires between the board and the die on VDD and VSS.
 
 The datasheet is [doc/datasheet.rst](doc/datasheet.rst). It gives every row with its least, typical and greatest figure over the corners, from the worse of the two configurations where both hold the row, and it gives the curves, the model with its parameters at each corner, the layout and the drawn coils.
 
@@ -93,28 +97,39 @@ Each block's short bench and the whole-LNA benches also ran on the schematic at 
 
 ## 3 Layout
 
-Each block is drawn by one KLayout script in layout/ and has a configuration of its own in signoff/ with zero DRC errors, an LVS match and one row on a short bench of its own. layout/elvon_core.py places the four drawn blocks in one column and draws the wires between them, and signoff/elvon_core.toml holds the core to the same checks. Each coil is drawn by layout/coil_ls.py, coil_l1.py or coil_l2.py at the geometry of cells/coils.spice. The areas are those that `signoff run` reports (the bounding box for the blocks and the core, the PCell's marker outline for the coils). The block figures are the worst corner of `signoff run` of each cell's configuration on the extracted cell of the present design, and the coil figures from the coil record (`make coils`, ELVON coils, section 1).
+Each block is drawn by one KLayout script in layout/ and has a configuration of its own in signoff/ with zero DRC errors, an LVS match and one row on a short bench of its own. layout/elvon_core.py places the four drawn blocks in one column, draws the wires between them and places lna_decap on top, and signoff/elvon_core.toml holds the core to the same checks. Each coil is drawn by layout/coil_ls.py, coil_l1.py or coil_l2.py at the geometry of cells/coils.spice. The areas are the bounding boxes of the drawn cells (the PCell's marker outline for the coils). The block and core figures are the worst corner of `signoff sim` of each cell's configuration on the extracted cell of the present design (`signoff sim signoff/CELL.toml BENCH --samples 0`), lna_cg's, lna_bias's and lna_decap's from `signoff run` of their configurations on the present layout, and the coil figures from the coil record (`make coils`, ELVON coils, section 1).
 
 | Cell | Area | Geometry or row | Figure |
 |---|---|---|---|
-| lna_cg | 15046 um2 | cg_s11, at most -8 dB | -12.09 dB |
-| lna_cascode | 6048 um2 | cascode_peak, 4.7 to 5.7 GHz | 4.73 to 5.01 GHz |
+| lna_cg | 15046 um2 | cg_s11, at most -8 dB | -12.19 dB |
+| lna_cascode | 6048 um2 | cascode_peak, 4.7 to 5.7 GHz | 4.79 to 5.09 GHz |
 | lna_follower | 3639 um2 | follower_gain, at least -3.5 dB | -2.78 dB |
 | lna_bias | 12438 um2 | bias_startup, 60 to 500 uA after PD release | 115.9 uA |
-| elvon_core | 51693 um2 (213.5 by 242.1 um) | core_gain, at least 11 dB | 16.89 dB |
+| lna_decap | 35828 um2 (212.0 by 169.0 um) | decap_c, at least 34 pF; decap_esr, 1.0 to 2.5 ohm | 36.39 pF, 1.03 to 1.97 ohm |
+| elvon_core | 88419 um2 (213.5 by 414.1 um) | core_gain, at least 11 dB | 16.73 dB |
 | coil_ls (Ls) | 88447 um2 (296.9 by 297.9 um) | w 8 um, s 2.1 um, d 140 um, 5 turns | 6.94 nH, 5.33 ohm, Q 9.8 at 4 GHz, self-resonance 10.33 GHz |
 | coil_l1 (L1) | 76330 um2 (275.8 by 276.8 um) | w 4 um, s 2.1 um, d 110 um, 9 turns | 17.44 nH, 19.05 ohm, Q 4.9 at 4 GHz, self-resonance 7.65 GHz |
-| coil_l2 (L2) | 55309 um2 (234.7 by 235.7 um) | w 4 um, s 2.1 um, d 130 um, 4 turns | 4.49 nH, 8.22 ohm, Q 8.8 at 4 GHz, self-resonance 17.56 GHz |
+| coil_l2 (L2) | 50706 um2 (224.7 by 225.7 um) | w 4 um, s 2.1 um, d 120 um, 4 turns | 4.09 nH, 7.86 ohm, Q 8.7 at 4 GHz, self-resonance 18.94 GHz |
 
-The core takes 51693 um2 and the three coils 220086 um2. The coils' figures come from the coil model, not from an EM run. Against the kit vendor's 2-turn coil the model reads the inductance 6.6 to 8.3 percent high, the peak Q 1.4 to 9.0 percent low and the self-resonance 1.2 to 12.7 percent high. The pictures (`make layout-figures`) are doc/figures/layout_{cell}.png.
+The core takes 88419 um2, of which the decap's block is 35828 um2, and the three coils 215483 um2. The coils' figures come from the coil model, not from an EM run. Against the kit vendor's 2-turn coil the model reads the inductance 6.6 to 8.3 percent high, the peak Q 1.4 to 9.0 percent low and the self-resonance 1.2 to 12.7 percent high. The pictures (`make layout-figures`) are doc/figures/layout_{cell}.png. `make antenna` runs the kit's antenna deck, which signoff does not run, on every drawn GDS.
 
 ### 3.1 The whole IP
 
-layout/elvon_lna.py places the core with L1 to its left across a 41 um channel of wires, Ls below L1 and the core, and L2 above the core, so Ls and L2 are on opposite sides of it. The IP is 531.6 by 863.6 um (459114 um2). signoff/elvon_lna.toml holds the whole GDS at zero DRC errors and an LVS match by the kit's KLayout deck (MOS, rppd, rsil, cap_cmim and the three inductor2 coils in one pass), and its two planted layout faults, L1 and L2 swapped between LD1 and LD2 and Ls on RFOUT's pin, must each fail LVS. `make layout` computes the R, L and C of every wire to a coil and the coils' mutual inductance by a Neumann sum over their drawn metal, and writes them into the include that signoff/elvon_coils.toml simulates. The coupling factors as placed are +0.0076 (Ls, L1), +0.0006 (Ls, L2) and -0.0046 (L1, L2). The datasheet (section 8) gives the pins, the wires' figures and the coupling.
+layout/elvon_lna.py places the core with L1 to its left across a 41 um channel of wires, Ls below L1 and the core, and L2 above the core and its decap, so Ls and L2 are on opposite sides of it. The IP is 531.6 by 1025.6 um (545239 um2). signoff/elvon_lna.toml holds the whole GDS at zero DRC errors and an LVS match by the kit's KLayout deck (MOS, rppd, rsil, cap_cmim and the three inductor2 coils in one pass, 133 devices), and its two planted layout faults, L1 and L2 swapped between LD1 and LD2 and Ls on RFOUT's pin, must each fail LVS. `make layout` computes the R, L and C of every wire to a coil and of the RFOUT wire, the trunks from the IP's VDD and VSS pins to the farthest stage, and the coils' mutual inductance by a Neumann sum over their drawn metal, and writes them into the include that signoff/elvon_coils.toml simulates. The coupling factors as placed are +0.0076 (Ls, L1), +0.0002 (Ls, L2) and -0.0012 (L1, L2). The datasheet (section 8) gives the pins, the wires' figures and the coupling.
+
+The pins of the whole IP are given below. No pin was added for the package: the grounds stay one net.
+
+| Pin | Metal | Place |
+|---|---|---|
+| RFIN | TopMetal2 | on the RFIN wire in the channel, reached through the gap between L1 and Ls |
+| VSS | TopMetal2 | on the VSS wire beside RFIN, in the same gap |
+| VDD | TopMetal2 | right edge, the right end of the decap's lower VDD rail, 10 um |
+| RFOUT | TopMetal2 | right edge, 4 um, between the bias block and the decap |
+| PD | Metal3 | right edge, the core's own pin |
 
 ![The whole IP: L2 above the core, L1 to its left and Ls below](doc/figures/layout_elvon_lna.png)
 
-The rows of signoff/elvon_coils.toml on the present design, with the wires and the coupling in every run, are given below from `signoff run signoff/elvon_coils.toml` (extracted core) at their worst corner, with the figures of the same runs before the whole IP was drawn beside them.
+The rows of signoff/elvon_coils.toml with the wires and the coupling in every run are given below from `signoff run signoff/elvon_coils.toml` (extracted core) in the clean-clone CI of commit 872724d, before the decap and the retune of L2 of section 3.2, at their worst corner, with the figures of the same runs before the whole IP was drawn beside them. They are regenerated on the present design by the next work.
 
 | Row | With wires and coupling | Worst corner | Before | Limit |
 |---|---|---|---|---|
@@ -136,15 +151,33 @@ The rows of signoff/elvon_coils.toml on the present design, with the wires and t
 | im3_slope | 2.57 | ff_cold_high | 2.84 | 2.5 to 3.5 |
 | iip3_mismatch | -10.35 dBm | ss_cold_low, least sample | -11.13 dBm | at least -10 dBm (pending) |
 
-The IIP3 at tt is -3.78 dBm. The gain rises because L2's 145 pH lead and the 20 fF of its wire move the cascode's peak from 5.5 to 5.2 GHz, and M1 draws 1.5 percent less for the 0.59 ohm of the Ls path, which the VB1 replica does not copy. signoff/elvon.toml carries that resistance in its lumped coil_ls too. With every coupling factor doubled, at either sign, the small-signal rows hold at every corner (`make coupling-sweep`, ELVON doubled coupling).
+The IIP3 at tt was -3.78 dBm. The gain rose because L2's 145 pH lead and the 20 fF of its wire move the cascode's peak from 5.5 to 5.2 GHz, and M1 draws 1.5 percent less for the 0.59 ohm of the Ls path, which the VB1 replica does not copy. signoff/elvon.toml carries that resistance in its lumped coil_ls too. With every coupling factor doubled, at either sign, the small-signal rows hold at every corner (`make coupling-sweep`, ELVON doubled coupling).
+
+### 3.2 In its package
+
+A chip's supply and ground reach the die through bond wires. The package benches (benches/package_ac.sp, package_stability.sp and package_kick.sp of signoff/elvon_coils.toml) put a bond of L in series with 0.1 ohm between the board and the die on VDD and on VSS (benches/package.spice), after the IP's own trunk from each pin to its farthest stage as `make layout` measures it from the drawn metal (0.64 ohm and 139 pH on VDD, 1.59 ohm and 252 pH on VSS). The die's tapped ground is node 0, where the mixer input and the pad return, and the 50 ohm source and the supply sit on the board's ground. The bonds are stepped over every combination of 0, 0.25, 0.5 and 1.0 nH on VDD and 0, 0.15 and 0.3 nH on VSS, and the nominal package is 1.0 nH on VDD and 0.3 nH on VSS.
+
+Before this work a ground bond of 0.2 nH made ELVON oscillate in band. It now holds the whole grid at every corner, because lna_decap returns the stages' signal currents on the die. The rows are given below at their worst corner (`signoff sim signoff/elvon_coils.toml package_ac package_stability package_kick --samples 0`, extracted core with the drawn coils, their wires and coupling).
+
+| Row | Figure | Worst corner | Limit |
+|---|---|---|---|
+| package_k, least K over the grid, 0.1 to 20 GHz | 3.21 | ff_cold_high, VDD bond 0, VSS bond 0.3 nH | above 1 |
+| package_delta, greatest \|delta\| over the grid | 0.29 | ss_cold_low | below 1 |
+| package_kick, greatest decay time constant of a kick into D1 | 0.14 ns | ss_cold_low | at most 5 ns |
+| package_gain, least gain in the nominal package | 17.20 dB | ss_hot_low | at least 11 dB |
+| package_ripple | 2.10 dB | ff_cold_high | at most 3 dB |
+| package_s11, at the board's port | -13.47 dB | ff_cold_high | at most -8 dB |
+| package_noise_figure | 4.87 dB | ss_hot_low | at most 5.5 dB |
+
+K stays above 1 at the grid's largest bonds, 1.0 nH on VDD with 0.3 nH on VSS, at every corner, and no bond beyond the grid was run. The kick is judged down to 40 dB under its first peak on trap integration, against a twin run without it whose floor lies 72 to 79 dB under the peak. signoff/elvon.toml keeps its ideal supply, as the specification defines its bench. The planted fault decap_tenth (lna_decap's units at a tenth of their length, in the schematic and the layout script) must fail row package_k. The design, the attempts that split the grounds and the retune of L2 and the RFOUT wire that the decap needed are in the ELVON design notes, sections 32 and 33.
 
 ## 4 Sign-off
 
 The project needs `signoff`, the sign-off command installed on the design machine, together with ngspice 45, OpenVAF, KLayout and the IHP SG13G2 kit under PDK_ROOT. Its last line is the verdict, and only SIGNOFF PASS is signed off. signoff/pending, which `make test` prints last, holds the open items: the missed noise figure and IIP3 targets, the row iip3_mismatch of signoff/elvon_coils.toml, whose least sample misses -10 dBm, the misses of `make crossings` and `make inductor-sweep`, and the coil configurations' extraction check and rows, which signoff cannot run on a coil's own netlist (`make coil-check` stands in for them). signoff/elvon_coils.toml and the coil configurations therefore end open, not passed.
 
-Every row of signoff/elvon.toml and signoff/elvon_coils.toml runs on the extracted core. The model bench of signoff/elvon.toml fits the Verilog-A model at each corner from block runs on the four blocks' own extractions with the core's wire capacitances, builds it with OpenVAF and compares it with the extracted core on the lumped coils. The planted fault coupling_cap_tenth (XCC drawn at a tenth of its side, in the schematic and the layout script) must fail the model's own least-gain row, and the planted one-turn short of L1 must fail LVS.
+Every row of signoff/elvon.toml and signoff/elvon_coils.toml runs on the extracted core. The model bench of signoff/elvon.toml fits the Verilog-A model at each corner from block runs on the four blocks' own extractions with the core's wire capacitances, builds it with OpenVAF and compares it with the extracted core on the lumped coils. The planted fault coupling_cap_tenth (XCC drawn at a tenth of its side, in the schematic and the layout script) must fail the model's own least-gain row, decap_tenth must fail row package_k of signoff/elvon_coils.toml, decap_loss_out (lna_decap's rsil shorted) must fail that block's ESR row, and the planted one-turn short of L1 must fail LVS.
 
-The test command builds the layouts, the coils' own netlists and the whole IP's include, runs pytest and the coil check, then runs `signoff run` on each configuration in signoff/ (elvon.toml, elvon_coils.toml, elvon_lna.toml, elvon_core.toml, the four blocks and the three coils), and prints the pending list:
+The test command builds the layouts, the coils' own netlists and the whole IP's include, runs the kit's antenna deck on every drawn GDS with its planted dummy gate (`make antenna`), pytest and the coil check, then runs `signoff run` on each configuration in signoff/ (elvon.toml, elvon_coils.toml, elvon_lna.toml, elvon_core.toml, the five blocks and the three coils), and prints the pending list:
 
     make test
 
@@ -153,6 +186,8 @@ The main sign-off job alone, and the other targets:
     make signoff           signoff run signoff/elvon.toml
     make layout            build/gds/{cell}.gds from layout/, build/extracted_own/coil_*.spice, and build/layout/elvon_lna_coils*.spice with the whole IP's wires and coupling
     make lna-netlist       build/extracted_own/elvon_lna.spice, the whole IP's own netlist, from Magic's core
+    make antenna           the kit's antenna deck on every drawn GDS, one thread, and its planted dummy gate
+    make lna-check         the lumped coils' Ls path and L2 lead against the drawn wires
     make layout-figures    doc/figures/layout_{cell}.png
     make coils             cells/coils.spice lumped values and doc/coils.rst from the coil model
     make coil-check        each coil's model capacitance against Magic's and its bench on its own netlist
@@ -171,11 +206,11 @@ The folders hold the following.
 
 | Path | Contents |
 |---|---|
-| cells/ | lna_cg, lna_cascode, lna_follower, lna_bias, the core elvon_core, the top elvon_lna, the coil model inductor2, the coils' geometry and lumped values (coils), the lumped coils (coils_lumped with inductor_q10), the drawn coils' models (coils_drawn), the coils' tolerance parameters (coil_nominal), the coil cells coil_l1, coil_l2 and coil_ls, and the whole IP's coils for its LVS (elvon_lna_coils) |
+| cells/ | lna_cg, lna_cascode, lna_follower, lna_bias, the die decoupling lna_decap, the core elvon_core, the top elvon_lna, the coil model inductor2, the coils' geometry and lumped values (coils), the lumped coils (coils_lumped with inductor_q10), the drawn coils' models (coils_drawn), the coils' tolerance parameters (coil_nominal), the coil cells coil_l1, coil_l2 and coil_ls, and the whole IP's coils for its LVS (elvon_lna_coils) |
 | model/ | elvon_lna.va, the Verilog-A model for OpenVAF |
-| benches/ | ngspice decks: function, ac, noise, stability, startup, linearity and its short form for the mismatch samples, the block and core benches, the coil benches, headroom, and model/ with the model bench's decks |
-| layout/ | one KLayout script a block, one for the core, one a coil and one for the whole IP, and kit/ with their shared basics, the coil drawing, netlist and check scripts, the coupling script, the whole IP's include writer and the snapshot script |
-| elvon/ | measurement package (raw files, gain, S-parameters, K, noise figure, two-tone, coil values, model fit and bench, sweeps, crossing and datasheet tables, plots) |
+| benches/ | ngspice decks: function, ac, noise, stability, startup, linearity and its short form for the mismatch samples, the package benches with their bond frame (package.spice), the block and core benches, the coil benches, headroom, and model/ with the model bench's decks |
+| layout/ | one KLayout script a block, one for the core, one a coil and one for the whole IP, and kit/ with their shared basics, the coil drawing, netlist and check scripts, the coupling script, the whole IP's include writer, the antenna check and the snapshot script |
+| elvon/ | measurement package (raw files, gain, S-parameters, K, noise figure, two-tone, a kick's decay, coil values, model fit and bench, sweeps, crossing and datasheet tables, plots) |
 | signoff/ | elvon.toml, the locked elvon.limits.toml, elvon_coils.toml, the whole IP's elvon_lna.toml, the core's, one configuration a block and one a coil, and the pending list |
 | crossings/ | the crossing, coil sweep and doubled-coupling configurations that `make crossings`, `make inductor-sweep` and `make coupling-sweep` run |
 | tests/ | pytest cases, their decks in tests/cases/ and the planted faults in tests/faults/ |
