@@ -35,8 +35,8 @@ XRL   rfout 0 0  rppd w=0.5u l=3.6u b=0
 .param kick_q = 2f
 IKICK 0 xdut.xcore.d1 pwl(0 0 1n 0 1.01n {kick_q / 10p} 1.02n 0)
 
-* Trap does not damp the mode that it judges; gear at this step would take
-* some 2 dB in 10 ns off a 4 GHz ring.
+* Trap does not damp the mode that it judges. Gear takes some 4 dB in
+* 10 ns off a lossless 4 GHz ring at an 8 ps step.
 .options method=trap
 
 .control

@@ -1226,13 +1226,13 @@ No retune was made. The stage-2 peak at 5.2 GHz keeps the ripple under 1.9 dB at
 32 In the package
 =================
 
-The benches of sections 1 to 31 hold VDD and VSS on ideal sources. With the die's ground reached from the board through a bond, the input's return and every stage's signal current shared that ground, and a bond of 0.2 nH with VDD stiff made ELVON oscillate near 3.95 GHz (review of the whole IP as drawn, H1). The package benches now put a bond of L in series with 0.1 ohm on VDD and on VSS between the board and the die (benches/package.spice), after the IP's own trunks from each pin to its farthest stage, which ``make layout`` measures from the drawn metal and writes into the include. The deck's node 0 is the die's tapped ground, and the 50 ohm source and the supply sit on the board's ground. With the trunks estimated at 0.1 nH each, the design before this work gave a least K of -0.01 over the grid at tt, and 33 of its 36 points under 1 (schematic, drawn coils with their wires, held-out runs outside the project's benches).
+The benches of sections 1 to 31 hold VDD and VSS on ideal sources. With the die's ground reached from the board through a bond, the input's return and every stage's signal current shared that ground, and a bond of 0.2 nH with VDD stiff made ELVON oscillate near 3.95 GHz (review of the whole IP as drawn, H1). The package benches now put a bond of L in series with 0.1 ohm on VDD and on VSS between the board and the die (benches/package.spice), after the IP's own trunks from each pin to its farthest stage, which ``make layout`` measures from the drawn metal and writes into the include. The deck's node 0 is the die's tapped ground, and the 50 ohm source and the supply sit on the board's ground. With the trunks estimated at 0.1 nH each, the design before this work gave a least K of -0.01 over the grid at tt, and 9 of its 12 points under 1 (schematic, drawn coils with their wires, held-out runs outside the project's benches).
 
 Probe runs of the same kind, with one stage's supply at a time made ideal and local, showed which loops the bonds close. With L1's cold end on a local supply the least K over the grid rose to 1.51, with the core's VDD (the follower and the bias) on it to 8.31, and with L2's alone it stayed at -0.35. The follower's drain current, which reaches the mixer input on the die's ground, and stage 1's tank current return to the board through both bonds and lift the die's ground under the common-gate input.
 
 Two levers were tried. The first split the grounds: Ls's return and M1's gate decoupling on a second, metal-only ground pin (VSSIN), the stages on VSS. It made the least K worse, -0.18 at tt alone, -2.77 with 100 pF of die decoupling behind 0.5 ohm between VDD and VSS, -0.80 behind 2 ohm, and 0.42 with lna_cg's own VDD decoupling moved onto VSSIN, because every stage shares one VDD and stage 1's signal current then had to cross both ground bonds to reach its source. The second, die decoupling with a series loss on one ground, held the whole grid: 100 pF behind 0.5 ohm gave a least K of 5.5 at tt and 4.4 at ff_cold_high. The grounds stay one net, and no pin is added.
 
-The decoupling was sized on the same schematic runs with the trunks at 0.1 nH on VDD and 0.2 nH on VSS. The least K always fell at the stiffest VDD and 0.3 nH on VSS, where the bond and the capacitor resonate near 0.8 GHz. At ff_cold_high it was 1.53 with 30 pF, 2.14 with 40 pF and 2.79 with 50 pF behind 1 ohm, and with 50 pF it rose from 1.54 behind 0.3 ohm to 3.08 behind 1.2 ohm and then fell, to 2.03 behind 2.5 ohm. 40 pF behind 1.5 ohm gave 2.26 to 5.56 at the four corners with the rsil's resistance at each corner's temperature, and it fits over the core. An inductance in series with the capacitor, as a distant decap would have, undid it: 0.1 nH gave 1.52 at ff_cold_high and 0.2 nH 0.16. lna_decap (ten units of 4.0 pF, each behind its own rsil of 15 ohm) is therefore drawn on top of the core, over the follower and the bias block, with its VDD rails at both edges. L1's cold end comes onto the lower rail's left end and L2's onto the upper rail, the IP's VDD pin sits at the lower rail's right end, and the core's VDD trunk and VSS plates tie into the rails from below.
+The decoupling was sized on the same schematic runs with the trunks at 0.2 nH on VDD and on VSS. The least K always fell at the stiffest VDD and 0.3 nH on VSS, where the bond and the capacitor resonate near 0.8 GHz. At ff_cold_high it was 1.53 with 30 pF, 2.14 with 40 pF and 2.80 with 50 pF behind 1 ohm, and with 50 pF it rose from 1.54 behind 0.3 ohm to 3.08 behind 1.2 ohm and then fell, to 2.03 behind 2.5 ohm. 40 pF behind 1.5 ohm, with the rsil's resistance at each corner's temperature, 0.1 nH of trunk on VDD, 0.2 nH on VSS and 30 pH in series with the capacitor, gave 2.26 to 5.56 at the four corners, and it fits over the core. An inductance in series with the capacitor, as a distant decap would have, undid it: with 50 pF behind 1.5 ohm, which gave 3.23 alone, 0.1 nH gave 1.52 at ff_cold_high and 0.2 nH 0.16. lna_decap (ten units of 4.0 pF, each behind its own rsil of 15 ohm) is therefore drawn on top of the core, over the follower and the bias block, with its VDD rails at both edges. L1's cold end comes onto the lower rail's left end and L2's onto the upper rail, the IP's VDD pin sits at the lower rail's right end, and the core's VDD trunk and VSS plates tie into the rails from below.
 
 On the extracted core with the include's trunks (0.64 ohm and 139 pH on VDD, 1.59 ohm and 252 pH on VSS), the least K over the grid is 3.21 at ff_cold_high and 4.85 to 9.64 at the other corners, always at the stiffest VDD with 0.3 nH on VSS, and |delta| is at most 0.29 (``signoff sim signoff/elvon_coils.toml package_stability --samples 0``). The kicks into D1 decay with time constants of 0.12 to 0.14 ns at every extreme and at the least K, with the twin's floor 72 to 79 dB under the first peak (package_kick). In the nominal package the least gain is 17.20 dB, the ripple at most 2.10 dB, S11 at most -13.47 dB and the noise figure at most 4.87 dB (package_ac). The series loss turned out not to be what K rests on: with every rsil shorted the least K at ff_cold_high is 3.10 against 3.21, because the trunks' own resistance damps the bond loop. With the units drawn at a tenth of their length (4 pF) it falls to 0.17 at ff_cold_high and under 1 at two corners, so the planted fault decap_tenth of signoff/elvon_coils.toml removes the capacitance, and the fault decap_loss_out, which shorts the rsil, is caught by the block's own ESR row in signoff/lna_decap.toml.
 

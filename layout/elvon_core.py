@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# elvon_core.py   assembled core of the four drawn blocks
+# elvon_core.py   assembled core of the drawn blocks
 # ---------------------------------------------------------------------------
 
 import json
@@ -31,13 +31,13 @@ BIAS_Y      = 39.4
 # pin and the VDD trunk within a few um. Its VSS rail lands on the
 # follower's VB4 plate and the bias block's filter plates, both VSS.
 DECAP_W     = 212.0
-DECAP_H     = 169.0
 DECAP_RAIL  = 10.0
 DECAP_GAP   = 3.0       # over the follower's top edge
 
 LINE_W      = 2.0       # bias lines on TopMetal2
 SUPPLY_W    = 3.0
 TRUNK_X     = 56.76     # VDD trunk, flush with the cg's VDD plates
+TRUNK_TOP   = 127.0     # under the RFOUT wire's gap, see the decap's tie
 PIN         = 2.0       # depth of an edge pin
 BAR         = 1.64      # TopMetal1 least width and space
 
@@ -109,7 +109,7 @@ decap_x = blocks.right - DECAP_W
 decap_y = blocks.top + DECAP_GAP
 block("lna_decap", decap_x, decap_y)
 
-edge = pya.DBox(blocks.left, blocks.bottom, blocks.right, blocks.top)
+edge = blocks
 
 # ---------------------------------------------------------------------------
 # D1: R1 plate of lna_cg up to the top plate of XCC
@@ -206,7 +206,7 @@ kit.rect(top, "Metal5", landing_x, cas_top - 0.5, landing_x + return_w, landing_
 # ---------------------------------------------------------------------------
 
 kit.within(VDD_MA, SUPPLY_W, "VDD trunk", kit.MA_PER_UM_TM1)
-kit.rect(top, "TopMetal1", TRUNK_X, -10.0, TRUNK_X + SUPPLY_W, 127.0)
+kit.rect(top, "TopMetal1", TRUNK_X, -10.0, TRUNK_X + SUPPLY_W, TRUNK_TOP)
 
 # PMOS rail of the bias block
 rail_x, rail_y = at(bias, 4.0, 24.38)
@@ -263,7 +263,6 @@ stack(*vg4[-1], "Metal1", "TopMetal2")
 # clear of the VB2 line under it. The trunk stops below the gap that the
 # whole IP's RFOUT wire crosses on TopMetal1, and widens there for its
 # TopVia2 cuts.
-TRUNK_TOP   = 127.0
 TIE_W       = 6.0
 tie_x       = TRUNK_X + SUPPLY_W / 2
 tie_bottom  = 123.0

@@ -264,11 +264,11 @@ vias("TopVia2", lead.left + 0.5, LD2_Y[0] + 0.5, lead.right - 0.5, LD2_Y[0] + 5.
 route = None
 
 # ---------------------------------------------------------------------------
-# RFOUT: up the channel and over the core to the right edge
+# RFOUT: up the channel and across the core to the right edge
 # ---------------------------------------------------------------------------
 
-# Carried in the include as a stub on RFOUT, the mixer input being joined
-# at the IP's edge.
+# The include carries it between the IP's pin and the mixer input, which
+# is joined at the IP's edge.
 begin("rfout", "RFOUT", "xoutw", "RFOUT")
 out = pins["RFOUT"]
 out_x = (OUT_LANE[0] + OUT_LANE[1]) / 2
