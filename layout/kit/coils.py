@@ -11,6 +11,12 @@ SCALES = {"meg": 1e6, "g": 1e9, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 
 NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[gkmunpf])?", re.I)
 
 
+def value(text):
+    """A SPICE number with its scale (4.09n), or None for anything else."""
+    number = NUMBER.fullmatch(text)
+    return float(number[1]) * SCALES.get((number[2] or "").lower(), 1) if number else None
+
+
 def geometry(coil, path=COILS):
     """Width, space and inner diameter in um and the turns of coil (ls, l1 or l2)."""
     # KLayout's Python has no spicelib, which the elvon package imports, so
@@ -18,18 +24,17 @@ def geometry(coil, path=COILS):
     values = {}
     for line in pathlib.Path(path).read_text().splitlines():
         if line.lower().startswith(".param"):
-            for name, value in re.findall(r"(\w+)\s*=\s*(\S+)", line):
-                values[name.lower()] = value
+            for name, text in re.findall(r"(\w+)\s*=\s*(\S+)", line):
+                values[name.lower()] = text
 
     found = {}
     for key in ("w", "s", "d", "nr"):
         name = f"{coil}_{key}"
         if name not in values:
             raise ValueError(f"{path} has no .param {name}")
-        number = NUMBER.fullmatch(values[name])
-        if not number:
+        found[key] = value(values[name])
+        if found[key] is None:
             raise ValueError(f"{path}: {name} = {values[name]} is no plain number")
-        found[key] = float(number[1]) * SCALES.get((number[2] or "").lower(), 1)
 
     turns = round(found["nr"])
     if turns != found["nr"] or turns < 1:

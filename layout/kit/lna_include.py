@@ -614,7 +614,9 @@ def check_lumped(folder):
         match = re.search(rf"\.param\s+{name}\s*=\s*(\S+)", text)
         if not match:
             raise IncludeError(f"{LUMPED.relative_to(ROOT)} has no .param {name}")
-        lumped = float(match[1].rstrip("n")) * (1e-9 if match[1].endswith("n") else 1.0)
+        lumped = coils.value(match[1])
+        if lumped is None:
+            raise IncludeError(f"{LUMPED.relative_to(ROOT)}: {name} = {match[1]} is no plain number")
         if abs(lumped - value) > 0.05 * value:
             raise IncludeError(f"{LUMPED.relative_to(ROOT)} gives {name} = {match[1]}, and the drawn "
                                f"wire has {value:.4g} {unit}; set it within 5 percent")

@@ -73,7 +73,7 @@ Every row runs at the four corners of the specification (tt; ss, 1.08 V, 85 C; s
 | m1_current (own) | 1.068 | 1.068 | | ss_cold_low | 0.92 to 1.08 |
 | iip3_transistors (own) | -8.39 dBm | -9.16 dBm | | ss_cold_low | at least -10 dBm |
 | im3_slope (own) | 2.73 | 2.84 | | ff_cold_high | 2.5 to 3.5 dB/dB |
-| iip3_mismatch (own) | | MISMATCH_IIP3 | | ss_cold_low, least sample | at least -10 dBm |
+| iip3_mismatch (own) | | -11.13 dBm (4 of 30 under -10 dBm) | | ss_cold_low, least sample | at least -10 dBm |
 | model_agreement | | | 0.28 dB | ss_cold_low | at most 1 dB |
 | model_iip3 (own) | | | 0.58 dB (model less linear) | ff_cold_high | at most 1 dB |
 | iip3 (stretch) | | | -8.21 dBm | ss_cold_low | at least -10 dBm |
