@@ -67,7 +67,7 @@ The pins of the top level and of the drawn core are given below.
 3 Operating conditions
 ======================
 
-Every figure of section 4 holds over the conditions below, which are the corners of the specification.
+The figures of section 4 are taken at the four corners named below the table.
 
 .. list-table::
    :header-rows: 1
@@ -288,7 +288,7 @@ The bench then builds the model with OpenVAF in its own run folder, runs it (AC,
 7 Power-down and start-up
 =========================
 
-With PD low the constant-gm loop starts from its start-up circuit and sets every stage current. With PD high the bias loop and every mirror are off, and VB3 and VG4 are pulled low, so the cascode and the follower draw no current either. The start-up rows of section 4 give the supply current after a 100 us supply ramp and after PD release, the settling time from the release, the power and the current with PD high. At tt the LNA draws 8.60 mA (10.32 mW) and settles within 2 percent 0.71 us after PD is released (0.95 us at ss_cold_low), and with PD high it draws 13.2 nA (21.2 nA at ss_hot_low), from the runs of section 4 on the extracted core. Both configurations give these figures to the digits shown, because the coils carry the same DC resistance in both. The curves of section 5 show the start-up from the ramp, the power-down and the release. Every bench except the start-up bench begins from an operating point with a node set on the bias loop, because the loop also has a zero-current state. The start-up bench shows that the circuit leaves that state by itself, from the supply ramp and from the release of PD.
+With PD low the constant-gm loop starts from its start-up circuit and sets every stage current. With PD high the bias loop and every mirror are off, and VB3 and VG4 are pulled low, so the cascode and the follower draw no current either. The start-up rows of section 4 give the supply current after a 100 us supply ramp and after PD release, the settling time from the release, the power and the current with PD high. At tt the LNA draws 8.60 mA (10.32 mW) and settles within 2 percent 0.71 us after PD is released (0.95 us at ss_cold_low), and with PD high it draws 13.2 nA (21.2 nA at ss_hot_low), from the runs of section 4 on the extracted core. This current is leakage, which grows with temperature and with fast transistors, so it is higher at 85 C with typical or fast transistors, which none of the four corners combines. Both configurations give these figures to the digits shown, because the coils carry the same DC resistance in both. The curves of section 5 show the start-up from the ramp, the power-down and the release. Every bench except the start-up bench begins from an operating point with a node set on the bias loop, because the loop also has a zero-current state. The start-up bench shows that the circuit leaves that state by itself, from the supply ramp and from the release of PD.
 
 8 Layout
 ========

@@ -420,3 +420,21 @@ The drawn whole IP was measured outside the project with bond wires on its suppl
      - moderate
      - One ground pin halves the extremes to four. One deck a corner, parsed once and stepped by alterparam: package_ac 7.4 s, package_stability 19.9 s and package_kick 244 s at tt on one core (design notes, section 35).
      - The two-core CI time in the closing record.
+
+9 Review of the datasheet
+=========================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1 standby current claimed beyond its corners
+     - Section 3 held every figure over the range; no corner joins 85 C with typical or fast transistors.
+     - moderate
+     - Section 3 names the corners; section 7 notes the higher leakage.
+     - No test.
